@@ -1,0 +1,45 @@
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG := signoff/sucdelta.toml
+CORNER ?= tt
+JOBS ?= $(shell nproc)
+
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+SIM := signoff sim $(CONFIG)
+
+.PHONY: all netlists test convert trim switches noise crossings signoff clean
+all: netlists
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
+	@test -s $@
+
+# TESTS
+test:
+	tclsh tests/all.tcl
+
+# DESIGN RUNS
+convert: netlists
+	$(SIM) convert --corner $(CORNER) -j 1
+
+trim: netlists
+	$(SIM) trim --corner $(CORNER) -j 1
+
+switches: netlists
+	$(SIM) switches --corner ss_cold,ff_hot -j 2
+
+noise: netlists
+	$(SIM) ota1_noise --corner ss_hot,ff_hot -j 2
+
+# SIGN-OFF
+signoff: netlists
+	signoff run $(CONFIG) -j $(JOBS)
+
+clean:
+	rm -rf build

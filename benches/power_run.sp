@@ -1,0 +1,48 @@
+.param tcycle=195.3125n
+.param tstart=1n
+.param tramp=1u
+.param trelease={tstart+73*tcycle+20n}
+
+* SUPPLIES AND REFERENCES
+vdd vddsrc 0 pwl(0 0 {tramp} {vdd})
+rdd vddsrc vdd 1
+vrp vrpsrc 0 pwl(0 0 {tramp} {vrefp})
+rrp vrpsrc vrefp 10
+vrn vrnsrc 0 pwl(0 0 {tramp} {vrefn})
+rrn vrnsrc vrefn 10
+
+* TRIMMED CODE
+vb0 b0 0 pwl(0 0 {tramp} {vdd*bit0})
+vb1 b1 0 pwl(0 0 {tramp} {vdd*bit1})
+vb2 b2 0 pwl(0 0 {tramp} {vdd*bit2})
+vb3 b3 0 pwl(0 0 {tramp} {vdd*bit3})
+rb0 b0 trim0 1k
+rb1 b1 trim1 1k
+rb2 b2 trim2 1k
+rb3 b3 trim3 1k
+
+* CLOCK, RESET AND A -6 DBFS LEVEL
+vclk clksrc 0 pulse(0 {vdd} {tstart} 0.2n 0.2n {tcycle/2-0.2n} {tcycle})
+rclk clksrc clk 100
+vrst rstsrc 0 pwl(0 0 {tramp} {vdd} {trelease} {vdd} {trelease+0.5n} 0)
+rrst rstsrc rst 100
+vinp vinpsrc 0 {vcm+0.125}
+vinn vinnsrc 0 {vcm-0.125}
+rinp vinpsrc vinp 100
+rinn vinnsrc vinn 100
+
+xdut vdd 0 clk rst vinp vinn vrefp vrefn trim0 trim1 trim2 trim3 dout sucdelta
+.include "$ROOT/spice/sucdelta.spice"
+.include "$ROOT/spice/integ2.spice"
+cout dout 0 100f
+
+.control
+save i(vdd)
+tran 2n 24.1u
+let first = 1n + 73 * 195.3125n
+let last = first + 50 * 195.3125n
+meas tran supply avg i(vdd) from=$&first to=$&last
+let supply_ua = -supply * 1e6
+print supply_ua
+.endc
+.end

@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. A second
+set of cases came from a later reading of the plan, and more were found while the first circuit was built.
+Each row gives the failing case, its severity, the fix (or the reason for none) and the run or test that shows it.
+
+Severity is *serious* where a row of the specification or the main function would fail, and *minor* where a
+budget or margin was wrong but the function held.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - O1: slewing budget left out the kick through Ci, so the output travels about 0.5 V, not 0.25 V
+     - minor
+     - budget counts 0.5 V of travel, with at least 20 V/us a side and tau of 6 ns or less at ss_hot
+     - ``integ1_settle`` at ss_hot
+   * - O2: the untrimmed window was taken as symmetric, but the DAC multiplies, so code 15 restores only
+       about 23% of shortfall
+     - minor
+     - window of 0.78 to 1.40 of target
+     - ``trim`` prints the chosen code and its error at every corner
+   * - O3: reset across Ci pumped charge into VCMI every cycle
+     - minor
+     - reset ties the summing nodes to VCMI, and VCMI is decoupled in bias
+     - ``convert`` checks the tail current at release (``bias_ok``)
+   * - O4: 300 cycles left too little time before the counted 256 for a 10 us start-up
+     - minor
+     - 340 cycles, counted from release after start-up
+     - ``convert``
+   * - O5: the CMFB ports could not build the stated refresh, and VREFN as reference would crush the NMOS cascodes
+     - minor
+     - refresh split between VREFP and VREFN, VCMB from a replica in bias
+     - ``ota1_gain`` prints the output common mode
+   * - R1: transmission-gate dead band near 0.85 V at ss_cold 1.7 V with standard devices
+     - serious
+     - lvt transmission gates. The first cut (n 4 um, p 8 um) had 1.49 kohm at 0.85 V and ss_cold, so the
+       gates were widened to 16 um and 32 um
+     - ``make switches``, recorded below
+   * - R2: a standard PMOS input pair leaves the tail 0.05 to 0.11 V at ss_cold 1.7 V
+     - serious
+     - pfet_01v8_lvt input pairs and VCMI from a replica in bias, between 0.3 and 0.5 V
+     - bias replica checks; ``ota1_gain`` and ``integ1_settle`` at ss_cold
+   * - R3: reset across Ci cuts the input pair off at release
+     - serious
+     - reset holds the summing nodes at VCMI and shorts the outputs, the CMFB keeps refreshing
+     - ``convert`` (``bias_ok`` and the bitstream mean)
+   * - R4: clock and supply starting together leave the bias and CMFB settling inside the counted window
+     - serious
+     - RST held for the supply ramp, 10 us and 16 cycles, then 256 counted cycles of a 340-cycle run,
+       failing if the tail is not within 5% of final at release
+     - ``convert``
+   * - R5: no stable range or overload recovery was named
+     - serious
+     - stable range of -2 dBFS, clipping integrators, recovery within 100 cycles, OVL after 32 equal bits
+     - not built yet: the overload case belongs to the model and to a recorded transistor run, and OVL to
+       the control logic (both on the pending list)
+   * - R6: the SC CMFB has no DC operating point, so .op, .ac and .noise on an integrator measure nothing real
+     - serious
+     - gain and settling in transient; loop and noise benches with a bench-only DC path, checked against
+       the transient gain within 1 dB
+     - ``ota1_loop``, ``ota2_loop``, ``ota1_noise``; phase-margin measurement tests in ``tests/margin.test``
+   * - R7: settling measured against the end of a 93 ns phase passes a slow tail or a dead OTA
+     - serious
+     - final value at the end of a phase stretched to 3 us, last exit from the band, step within 1% of its
+       expected size
+     - ``tests/settle.test`` (single pole 69.08 ns, doublet, stuck output and half step)
+   * - B1: NMOS folding sinks of 1 um length put about 36 uV of flicker noise in band
+     - serious
+     - long folding sinks (L 8 um) at low gm, PMOS sources at L 2 um, noise budget by device group
+     - ``make noise``, recorded below
+   * - B2: thin noise margin at ff_hot from low capacitors
+     - minor
+     - Cs1 may grow to 1.25 pF with the tail scaled
+     - the ``sndr`` row at ff_hot, once the model exists (pending)
+   * - B3: CI time near 26 minutes with no slack
+     - serious
+     - short benches, faults on short benches, and each bench prints its CPU time
+     - the CPU-time table in the README
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - Gain measured only near mid-swing: an OTA with 54 dB at the centre and 42 dB at +-0.85 V passes the
+       gain row while its third harmonic takes SNDR to about 75.6 dB
+     - serious
+     - ``ota1_gain`` walks the output over the whole swing in 0.1 V steps with phase 2 stretched, and reports
+       the lowest incremental gain inside +-0.85 V as the figure. The curve is printed for the model
+     - ``ota1_gain``; the model's use of the curve is pending with the model
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - A clock generator of kit standard cells took 7 s of CPU for 800 ns and stopped with a time step too
+       small at a clock edge, which would have put the whole modulator far over its CPU budget
+     - serious
+     - clkgen drawn from 64 transistors, with long-channel delay inverters
+     - ``benches/clkgen.sp``, 1.6 s for four cycles
+   * - Phase 2 rose as phase 1d crossed half supply, with the bottom-plate gate still half on
+     - serious
+     - the non-overlap gates take their feedback one inverter after the complement, so both devices of the
+       gate are off first. Gaps are now 1.8 ns or more at every corner
+     - ``benches/clkgen.sp``
+
+Recorded runs
+-------------
+
+RUNS_GO_HERE

@@ -1,0 +1,68 @@
+namespace eval settle {}
+
+# Settling time of a step: the last exit from the band around the final value, measured from the start of the step.
+# The final value is the trace's last sample, taken at the end of a stretched phase. A trace still outside the
+# band in the second half of the record counts as one that never enters it. The step is counted from the
+# level at held, by default the start, so that a clock edge's feedthrough at the start is part of the step.
+proc settle::measure {times values start expected {held ""} {band 0.001} {tolerance 0.01}} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "settle: times and values differ in length or are too short"
+    }
+    if {$start < [lindex $times 0] || $start >= [lindex $times end]} {
+        error "settle: the step starts at $start, outside the trace"
+    }
+
+    # STEP SIZE
+    if {$held eq ""} {
+        set held $start
+    }
+    set initial [settle::at $times $values $held]
+    set final [lindex $values end]
+    set step [expr {$final - $initial}]
+    if {abs($step - $expected) > $tolerance * abs($expected)} {
+        error [format "settle: the step is %.4g V, not within %.3g%% of %.4g V" $step [expr {100 * $tolerance}] $expected]
+    }
+    set limit [expr {$band * abs($step)}]
+
+    # LAST EXIT FROM THE BAND
+    set exit ""
+    set count [llength $times]
+    for {set index [expr {$count - 1}]} {$index >= 0} {incr index -1} {
+        set time [lindex $times $index]
+        if {$time < $start} {
+            break
+        }
+        if {abs([lindex $values $index] - $final) > $limit} {
+            set exit $index
+            break
+        }
+    }
+    if {$exit eq ""} {
+        return 0.0
+    }
+
+    # Interpolate to the band edge between the last sample outside and the first inside.
+    set t0 [lindex $times $exit]
+    set t1 [lindex $times [expr {$exit + 1}]]
+    set e0 [expr {abs([lindex $values $exit] - $final)}]
+    set e1 [expr {abs([lindex $values [expr {$exit + 1}]] - $final)}]
+    set crossing [expr {$e0 == $e1 ? $t1 : $t0 + ($t1 - $t0) * ($e0 - $limit) / ($e0 - $e1)}]
+    if {$crossing - $start > 0.5 * ([lindex $times end] - $start)} {
+        error "settle: the trace never enters the band"
+    }
+    return [expr {max(0.0, $crossing - $start)}]
+}
+
+proc settle::at {times values time} {
+    set count [llength $times]
+    for {set index 1} {$index < $count} {incr index} {
+        set t1 [lindex $times $index]
+        if {$t1 >= $time} {
+            set t0 [lindex $times [expr {$index - 1}]]
+            set v0 [lindex $values [expr {$index - 1}]]
+            set v1 [lindex $values $index]
+            return [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+    }
+    error "settle: $time lies after the trace"
+}

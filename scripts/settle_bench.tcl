@@ -1,0 +1,53 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here trim_bench.tcl]
+source [file join $here settle.tcl]
+source [file join $here waveform.tcl]
+
+namespace eval settle {
+    variable step_start 7.8135e-6           ;# cycle 40, when +FS is sampled
+    variable expected 0.5                   ;# 0.5 (FS - (-Vref)) differential
+}
+
+proc settle::bench {folder} {
+    variable step_start
+    variable expected
+    lassign [trim::search $folder] code sweep
+    set bits {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        dict set bits bit$bit [expr {($code >> $bit) & 1}]
+    }
+    spice::run $folder settle_step [file join $spice::root benches settle_step.sp] $bits
+    lassign [waveform::read [file join $folder step.txt] {time vout phase2}] times vout phase2
+
+    # START AT THE 50% RISE OF PHASE 2 AT THE CORE
+    set half [expr {$::env(SIGNOFF_VDD) / 2.0}]
+    set start ""
+    set previous ""
+    foreach time $times level $phase2 {
+        if {$time > $step_start + 50e-9 && $previous ne "" && [lindex $previous 1] < $half && $level >= $half} {
+            lassign $previous t0 v0
+            set start [expr {$t0 + ($time - $t0) * ($half - $v0) / ($level - $v0)}]
+            break
+        }
+        set previous [list $time $level]
+    }
+    if {$start eq ""} {
+        error "settle: phase 2 never rises after the sample of +FS"
+    }
+    # The held level is read 2 ns before the phase edge, ahead of its feedthrough.
+    set held [expr {$start - 2e-9}]
+    set seconds [settle::measure $times $vout $start $expected $held]
+    set step [expr {[lindex $vout end] - [settle::at $times $vout $held]}]
+    return [list $code $seconds $step]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {settle::bench $env(SIGNOFF_DIR)} result]} {
+        puts stderr $result
+        exit 1
+    }
+    lassign $result code seconds step
+    puts "code = $code"
+    puts [format "settle_ns = %.3f" [expr {$seconds * 1e9}]]
+    puts [format "step_v = %.5f" $step]
+}

@@ -1,0 +1,55 @@
+namespace eval spice {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# Writes a deck from the corner's header, the cells' netlist and a body file, and runs ngspice on it.
+# The body may name the project's folder as $ROOT and set parameters from values, a dict.
+proc spice::run {folder name body_file values} {
+    variable root
+    foreach variable {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists ::env($variable)] || ![file readable $::env($variable)]} {
+            error "spice: $variable names no readable file; run this through signoff"
+        }
+    }
+    set channel [open $body_file]
+    set body [string map [list {$ROOT} $root] [read $channel]]
+    close $channel
+
+    set deck [file join $folder $name.sp]
+    set channel [open $deck w]
+    puts $channel "$name"
+    puts $channel ".include \"$::env(SIGNOFF_HEADER)\""
+    puts $channel ".include \"$::env(SIGNOFF_NETLIST)\""
+    dict for {key value} $values {
+        puts $channel ".param $key=$value"
+    }
+    puts $channel $body
+    close $channel
+
+    set log [file join $folder $name.log]
+    # ngspice writes its data files into the folder it runs in
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    cd $here
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    foreach pattern {{(?m)^\s*(Error|ERROR)\M} {Timestep too small} {simulation\(s\) aborted} {(?m)^\s*error:}} {
+        if {[regexp -- $pattern $text line]} {
+            error "spice: $name failed ($line); see $log"
+        }
+    }
+    if {$status && [lindex $::errorCode 0] eq "CHILDSTATUS"} {
+        error "spice: ngspice exited with status [lindex $::errorCode 2] on $name; see $log"
+    }
+    return $text
+}
+
+# The values that a log prints as "name = number".
+proc spice::value {text name} {
+    if {![regexp -line -- "^\\s*$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
+        error "spice: the log prints no $name"
+    }
+    return $value
+}

@@ -1,0 +1,61 @@
+namespace eval trim {
+    variable codes 16
+}
+
+# Reads a sweep of "code current" lines, one for every code from 0 to 15.
+proc trim::read_sweep {path} {
+    variable codes
+    if {![file readable $path]} {
+        error "trim: no sweep file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set sweep [dict create]
+    set row 0
+    foreach line [split $text "\n"] {
+        incr row
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[llength $line] != 2} {
+            error "trim: $path line $row is not 'code current': $line"
+        }
+        lassign $line code current
+        if {![string is integer -strict $code] || $code < 0 || $code >= $codes} {
+            error "trim: $path line $row has no code from 0 to [expr {$codes - 1}]: $code"
+        }
+        if {![string is double -strict $current] || $current <= 0} {
+            error "trim: $path line $row has no positive current: $current"
+        }
+        if {[dict exists $sweep $code]} {
+            error "trim: $path gives code $code twice"
+        }
+        dict set sweep $code $current
+    }
+    if {[dict size $sweep] != $codes} {
+        error "trim: $path holds [dict size $sweep] of the $codes codes"
+    }
+    return $sweep
+}
+
+# The code whose current lies closest to the target; of two equally close, the lower code.
+proc trim::pick {sweep target} {
+    set best ""
+    foreach code [lsort -integer [dict keys $sweep]] {
+        set distance [expr {abs([dict get $sweep $code] - $target)}]
+        if {$best eq "" || $distance < $best_distance} {
+            set best $code
+            set best_distance $distance
+        }
+    }
+    if {$best eq ""} {
+        error "trim: the sweep is empty"
+    }
+    return $best
+}
+
+proc trim::error_pct {sweep code target} {
+    return [expr {100.0 * abs([dict get $sweep $code] - $target) / $target}]
+}

@@ -1,0 +1,37 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here spice.tcl]
+source [file join $here trim.tcl]
+
+namespace eval trim {
+    variable target_ua 40.0                ;# first-OTA tail current
+}
+
+# Sweeps the code on the bias bench, writes the sweep, and returns {code sweep}.
+proc trim::search {folder} {
+    variable target_ua
+    set text [spice::run $folder trim_sweep [file join $spice::root benches trim_sweep.sp] {}]
+    set sweep_file [file join $folder sweep.txt]
+    set channel [open $sweep_file w]
+    puts $channel "# code tail_ua"
+    foreach {-> code current} [regexp -all -inline -line {^sweep\s+(\S+)\s+(\S+)\s*$} $text] {
+        puts $channel "[expr {int(round($code))}] $current"
+    }
+    close $channel
+    set sweep [trim::read_sweep $sweep_file]
+    return [list [trim::pick $sweep $target_ua] $sweep]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [pwd]}]
+    if {[catch {trim::search $folder} result]} {
+        puts stderr $result
+        exit 1
+    }
+    lassign $result code sweep
+    dict for {each current} $sweep {
+        puts [format "code %2d  tail %.3f uA" $each $current]
+    }
+    puts "code = $code"
+    puts [format "tail_ua = %.4f" [dict get $sweep $code]]
+    puts [format "error_pct = %.4f" [trim::error_pct $sweep $code $trim::target_ua]]
+}

@@ -1,0 +1,69 @@
+package require tcltest 2
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts settle.tcl]
+
+# SYNTHETIC TRACES
+# Steps start at 10 ns and are sampled every 0.1 ns up to the end of a 3 us stretched phase.
+proc step_trace {shape} {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 30100} {incr index} {
+        set t [expr {$index * 1e-10}]
+        set s [expr {max(0.0, $t - 10e-9)}]
+        lappend times $t
+        lappend values [expr [string map [list @s $s] $shape]]
+    }
+    return [list $times $values]
+}
+
+test settle-single-pole {tau 10 ns settles to 0.1% in 69.08 ns} -body {
+    lassign [step_trace {0.5 * (1 - exp(-@s / 10e-9))}] times values
+    format %.2f [expr {1e9 * [settle::measure $times $values 10e-9 0.5]}]
+} -result 69.08
+
+test settle-falling-step {a negative step gives the same time} -body {
+    lassign [step_trace {-0.5 * (1 - exp(-@s / 10e-9))}] times values
+    format %.2f [expr {1e9 * [settle::measure $times $values 10e-9 -0.5]}]
+} -result 69.08
+
+test settle-doublet {a slow doublet of 10% at 200 ns sets the time, 921.03 ns} -body {
+    lassign [step_trace {0.5 * (1 - 0.9 * exp(-@s / 5e-9) - 0.1 * exp(-@s / 200e-9))}] times values
+    format %.2f [expr {1e9 * [settle::measure $times $values 10e-9 0.5]}]
+} -result 921.03
+
+test settle-kick {a wrong-way kick after the start is part of the time, 78.24 ns} -body {
+    lassign [step_trace {0.5 * (1 - exp(-@s / 10e-9) * (1 + 1.5 * (1 - exp(-@s / 1e-9))))}] times values
+    format %.2f [expr {1e9 * [settle::measure $times $values 10e-9 0.5]}]
+} -result 78.24
+
+test settle-held {a feedthrough bump at the start fails the step unless the level is held before it} -body {
+    lassign [step_trace {@s > 0 ? 0.5 - 0.46 * exp(-@s / 10e-9) : 0.0}] times values
+    list [catch {settle::measure $times $values 10.05e-9 0.5} message] \
+        [format %.2f [expr {1e9 * [settle::measure $times $values 10.05e-9 0.5 9e-9]}]]
+} -result {1 68.19}
+
+test settle-stuck {a stuck output is no step and fails} -body {
+    lassign [step_trace {0.0 * @s}] times values
+    settle::measure $times $values 10e-9 0.5
+} -returnCodes error -match glob -result {*not within 1% of 0.5 V*}
+
+test settle-half-step {half the expected step fails} -body {
+    lassign [step_trace {0.25 * (1 - exp(-@s / 10e-9))}] times values
+    settle::measure $times $values 10e-9 0.5
+} -returnCodes error -match glob -result {*not within 1%*}
+
+test settle-never {a trace that rings to the end never enters the band and fails} -body {
+    lassign [step_trace {0.5 * (1 - exp(-@s / 10e-9)) + 0.002 * sin(@s / 3e-9)}] times values
+    settle::measure $times $values 10e-9 0.5
+} -returnCodes error -match glob -result {*never enters the band*}
+
+test settle-outside {a start outside the trace fails} -body {
+    settle::measure {0 1e-9 2e-9} {0 0.5 0.5} 5e-9 0.5
+} -returnCodes error -match glob -result {*outside the trace*}
+
+test settle-lengths {unequal lists fail} -body {
+    settle::measure {0 1e-9 2e-9} {0 0.5} 0 0.5
+} -returnCodes error -match glob -result {*differ in length*}
+
+cleanupTests

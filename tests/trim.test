@@ -1,0 +1,41 @@
+package require tcltest 2
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts trim.tcl]
+set cases [file join $root tests cases]
+
+test trim-nominal {39.9 uA at code 11 is closest to 40 uA, 0.25% off} -body {
+    set sweep [trim::read_sweep [file join $cases sweep_nominal.txt]]
+    set code [trim::pick $sweep 40.0]
+    format "%d %.2f" $code [trim::error_pct $sweep $code 40.0]
+} -result {11 0.25}
+
+test trim-other-target {a target of 25 uA picks code 0, not the largest} -body {
+    trim::pick [trim::read_sweep [file join $cases sweep_nominal.txt]] 25.0
+} -result 0
+
+test trim-tie-rising {38 and 42 uA lie equally far from 40 uA: the lower code wins} -body {
+    trim::pick [trim::read_sweep [file join $cases sweep_tie_rising.txt]] 40.0
+} -result 10
+
+test trim-tie-reversed {the same tie with the rows reversed gives the same code} -body {
+    trim::pick [trim::read_sweep [file join $cases sweep_tie_reversed.txt]] 40.0
+} -result 10
+
+test trim-missing {a missing sweep file fails} -body {
+    trim::read_sweep [file join $cases no_such_sweep.txt]
+} -returnCodes error -match glob -result {*no sweep file*}
+
+test trim-garbled {a garbled current fails} -body {
+    trim::read_sweep [file join $cases sweep_garbled.txt]
+} -returnCodes error -match glob -result {*no positive current: 34.3O*}
+
+test trim-short {a sweep without code 5 fails} -body {
+    trim::read_sweep [file join $cases sweep_short.txt]
+} -returnCodes error -match glob -result {*holds 15 of the 16 codes*}
+
+test trim-twice {a code given twice fails} -body {
+    trim::read_sweep [file join $cases sweep_twice.txt]
+} -returnCodes error -match glob -result {*code 3 twice*}
+
+cleanupTests
