@@ -23,8 +23,8 @@ rtrim3 trim3 vdd 10k
 xbias vdd 0 vrefn trim0 trim1 trim2 trim3 ibp1 ibp2 vbpc vbnc vcmi vcmb bias
 vibp1 ibp1_ota ibp1 0
 vibp2 ibp2_ota ibp2 0
-xota1 vdd vdd 0 vcmi vcmi outp1 outn1 vcmb ibp1_ota vbpc vbnc ota_fc
-xota2 vdd vdd 0 vcmi vcmi outp2 outn2 vcmb ibp2_ota vbpc vbnc ota_fc_q
+xota1 vdd vdd 0 vcmi vcmi outp1 outn1 vcmb ibp1_ota vbpc vbnc vcmb ota_fc
+xota2 vdd vdd 0 vcmi vcmi outp2 outn2 vcmb ibp2_ota vbpc vbnc vcmb ota_fc_q
 rout1 outp1 outn1 500
 rout2 outp2 outn2 500
 

@@ -56,17 +56,19 @@ meas tran tail_final avg tail from=60u to=66u
 let tail_release_ua = abs(tail_release) * 1e6
 let tail_final_ua = abs(tail_final) * 1e6
 let bias_ok = abs(tail_release / tail_final - 1) lt 0.05
+print tail_release_ua tail_final_ua bias_ok
+set settled = "$&bias_ok"
 
 * BITSTREAM MEAN
 * Each bit is read mid-cycle, at the clock's falling edge, when the comparator's latch holds it.
+* linearize makes a new plot, so the tail figures above are printed first.
 linearize v(dout)
 let grid = time[1] - time[0]
 let sum = 0
 let index = 0
 while index lt cycles
   let sample = floor((tstart + (first + index) * tcycle + tcycle / 2) / grid + 0.5)
-  let bit = v(dout)[sample]
-  if bit gt 0.9
+  if v(dout)[sample] gt 0.9
     let sum = sum + 1
   else
     let sum = sum - 1
@@ -74,8 +76,7 @@ while index lt cycles
   let index = index + 1
 end
 let mean = sum / cycles
-print tail_release_ua tail_final_ua bias_ok
-if bias_ok
+if $settled
   print mean
 else
   echo the tail current had not settled at release

@@ -2,7 +2,7 @@
 + IBP VBPC VBNC VCMI VCMB
 
 * AMPLIFIER
-xota VDD VDDT VSS sumn sump OUTP OUTN cmc IBP VBPC VBNC ota_fc
+xota VDD VDDT VSS sumn sump OUTP OUTN cmc IBP VBPC VBNC VCMB ota_fc
 xcmfb VDD VSS OUTP OUTN cmc VREFP VREFN VCMB P1 P1B P2 P2B cmfb_sc
 
 * POSITIVE BRANCH

@@ -2,7 +2,7 @@
 + IBP VBPC VBNC VCMI VCMB
 
 * AMPLIFIER
-xota VDD VDD VSS sumn sump OUTP OUTN cmc IBP VBPC VBNC ota_fc_q
+xota VDD VDD VSS sumn sump OUTP OUTN cmc IBP VBPC VBNC VCMB ota_fc_q
 xcmfb VDD VSS OUTP OUTN cmc VREFP VREFN VCMB P1 P1B P2 P2B cmfb_sc
 
 * POSITIVE BRANCH
