@@ -37,6 +37,9 @@ xdut vdd 0 clk rst vinp vinn vrefp vrefn trim0 trim1 trim2 trim3 dout sucdelta
 .include ../spice/integ2.spice
 cout dout 0 100f
 
+* KLU runs these transients about a fifth faster, with the same results.
+.option klu
+
 .control
 let tcycle = 195.3125n
 let tstart = 1n

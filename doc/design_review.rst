@@ -101,7 +101,8 @@ Cases of the second reading
        gain row while its third harmonic takes SNDR to about 75.6 dB
      - serious
      - ``ota1_gain`` walks the output over the whole swing in 0.1 V steps with phase 2 stretched, and reports
-       the lowest incremental gain inside +-0.85 V as the figure. The curve is printed for the model
+       the lowest incremental gain inside +-0.85 V as the figure. The curve is printed for the model. The first
+       OTA gave 47 dB at tt by this measure, so its devices were widened for the swing (``doc/notes/ota.md``)
      - ``ota1_gain``; the model's use of the curve is pending with the model
 
 Found while building
@@ -126,7 +127,84 @@ Found while building
        gate are off first. Gaps are now 1.8 ns or more at every corner
      - ``benches/clkgen.sp``
 
+   * - The first OTA lost its gain at the ends of the swing (43 dB at tt, 35 dB at ss_hot at +-0.85 V), with
+       the sinks at 0.25 V of saturation voltage and VBNC about 0.1 V too high
+     - serious
+     - sinks at 2.8 um/uA, PMOS mirror at 4 um/uA, PMOS cascodes at 2 um/uA, and the bias replicas moved to match
+     - ``ota1_gain``, 56.0 dB or more at every corner
+   * - With the wider sinks all on CMC, the SC CMFB drove about 13 pF from 200 fF of sense capacitance. Steering
+       a tenth of the sink instead let the output common mode run to 1.5 V at ss_hot, because the CMFB moves CMC
+       only as far as the common mode moves
+     - serious
+     - half of each sink on VCMB and half on CMC, refresh halves of 100 fF
+     - ``ota1_loop`` (common-mode margin and output common mode) and ``ota1_gain`` (``out_cm``)
+   * - OTA1's in-band noise (.noise estimate) is 11.2 uV at ss_hot against 10 uV, nearly all flicker
+     - serious
+     - open: larger gate areas, then chopping. It is judged with the SNDR row once the model exists
+     - ``make noise``, recorded below
+
 Recorded runs
 -------------
 
-RUNS_GO_HERE
+Both runs are outside CI and were made with ``signoff sim`` on the schematics of this revision.
+
+``make switches`` (bottom-plate transmission gate, nfet_01v8_lvt 16 um and pfet_01v8_lvt 32 um, L 0.35 um):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ron at 0.42 V
+     - Ron at 0.85 V
+     - Ron at 0.91 V
+     - Ron at 1.28 V
+     - Held 1 pF plate, drift over 195 ns
+   * - ss_cold
+     - 173 ohm
+     - 377 ohm
+     - 441 ohm
+     - 306 ohm
+     - 0.1 uV
+   * - ff_hot
+     - 176 ohm
+     - 185 ohm
+     - 191 ohm
+     - 275 ohm
+     - -0.8 uV
+
+``make noise`` (.noise estimate of OTA1 in its integrating-phase configuration, input-referred, 20 Hz to
+20 kHz, with the bench-only DC paths of ``ota1_noise``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Total
+     - Flicker
+     - Input pair
+     - Sinks
+     - PMOS sources
+     - NMOS cascodes
+     - Bias
+   * - ss_hot
+     - 11.2 uV
+     - 9.2 uV
+     - 6.6 uV
+     - 5.3 uV
+     - 4.8 uV
+     - 1.8 uV
+     - 5.2 uV
+   * - ff_hot
+     - 11.0 uV
+     - 9.1 uV
+     - 6.3 uV
+     - 5.1 uV
+     - 4.9 uV
+     - 2.0 uV
+     - 5.1 uV
+
+The estimate is above the 10 uV that the noise budget allows OTA1, and flicker is well above its 4 uV. The budget
+then comes to about 19 uV in all (with 12.4 uV of kT/C and 9 uV of quantization noise), or about 79 dB against
+a -6 dBFS tone, which leaves little margin on the 78 dB row. The SNDR row is judged by the model, which is not
+built yet, so this stands as an open finding: the next steps are larger gate areas in the input pair and
+sinks, then the chopping mode.

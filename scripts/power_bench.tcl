@@ -9,6 +9,7 @@ proc power_bench {folder} {
         dict set bits bit$bit [expr {($code >> $bit) & 1}]
     }
     set text [spice::run $folder power_run [file join $spice::root benches power_run.sp] $bits]
+    spice::count_cpu $text
     set current [spice::value $text supply_ua]
     return [list $code $current [expr {$current * $::env(SIGNOFF_VDD)}]]
 }
@@ -21,3 +22,4 @@ lassign $result code current power
 puts "code = $code"
 puts [format "supply_ua = %.3f" $current]
 puts [format "power_uw = %.2f" $power]
+puts [format "cpu_s = %.2f" $spice::cpu_seconds]

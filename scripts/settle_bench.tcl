@@ -16,7 +16,7 @@ proc settle::bench {folder} {
     for {set bit 0} {$bit < 4} {incr bit} {
         dict set bits bit$bit [expr {($code >> $bit) & 1}]
     }
-    spice::run $folder settle_step [file join $spice::root benches settle_step.sp] $bits
+    spice::count_cpu [spice::run $folder settle_step [file join $spice::root benches settle_step.sp] $bits]
     lassign [waveform::read [file join $folder step.txt] {time vout phase2}] times vout phase2
 
     # START AT THE 50% RISE OF PHASE 2 AT THE CORE
@@ -50,4 +50,5 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     puts "code = $code"
     puts [format "settle_ns = %.3f" [expr {$seconds * 1e9}]]
     puts [format "step_v = %.5f" $step]
+    puts [format "cpu_s = %.2f" $spice::cpu_seconds]
 }

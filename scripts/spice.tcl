@@ -1,5 +1,6 @@
 namespace eval spice {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable cpu_seconds 0.0                ;# of every ngspice run so far
 }
 
 # Writes a deck from the corner's header, the cells' netlist and a body file, and runs ngspice on it.
@@ -52,4 +53,9 @@ proc spice::value {text name} {
         error "spice: the log prints no $name"
     }
     return $value
+}
+
+proc spice::count_cpu {text} {
+    variable cpu_seconds
+    set cpu_seconds [expr {$cpu_seconds + [spice::value $text cpu_s]}]
 }

@@ -10,6 +10,7 @@ namespace eval trim {
 proc trim::search {folder} {
     variable target_ua
     set text [spice::run $folder trim_sweep [file join $spice::root benches trim_sweep.sp] {}]
+    spice::count_cpu $text
     set sweep_file [file join $folder sweep.txt]
     set channel [open $sweep_file w]
     puts $channel "# code tail_ua"
@@ -34,4 +35,5 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     puts "code = $code"
     puts [format "tail_ua = %.4f" [dict get $sweep $code]]
     puts [format "error_pct = %.4f" [trim::error_pct $sweep $code $trim::target_ua]]
+    puts [format "cpu_s = %.2f" $spice::cpu_seconds]
 }
