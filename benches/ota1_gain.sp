@@ -57,8 +57,6 @@ xsn outn bn2 p1d p1db vdd 0 sw_tg
 xcn bn2 tn2 sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xtn tn2 vcmi p1 0 sw_n
 
-* KLU runs these transients about a fifth faster, with the same results.
-.option klu
 
 .control
 save v(outp) v(outn) v(xdut.sump) v(xdut.sumn) i(vddt)

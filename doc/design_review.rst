@@ -208,3 +208,48 @@ then comes to about 19 uV in all (with 12.4 uV of kT/C and 9 uV of quantization 
 a -6 dBFS tone, which leaves little margin on the 78 dB row. The SNDR row is judged by the model, which is not
 built yet, so this stands as an open finding: the next steps are larger gate areas in the input pair and
 sinks, then the chopping mode.
+
+``make crossings`` runs the shortest bench of each block at corners outside the locked set (the slow and cold
+crossing is the locked ss_cold corner, which CI runs). The corners are in ``signoff/crossings/crossings.toml``.
+The comparator ran without mismatch there, and decided on every cycle. ``ota1_gain`` was run at the same
+corners by hand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff, 1.7 V, 85 C, R and C low
+     - ss, 1.7 V, 85 C, R and C low
+     - ff, 1.9 V, -20 C, R and C high
+   * - Largest TG Ron, 0.42 to 1.28 V
+     - 287 ohm
+     - 368 ohm
+     - 254 ohm
+   * - Smallest phase gap
+     - 2.16 ns
+     - 2.76 ns
+     - 1.71 ns
+   * - Bias loop phase margin
+     - 76.5 deg
+     - 76.9 deg
+     - 67.9 deg
+   * - OTA1 phase margins, differential and common mode
+     - 82.4 and 92.2 deg
+     - 83.6 and 92.1 deg
+     - 80.7 and 91.2 deg
+   * - OTA2 phase margins, differential and common mode
+     - 82.3 and 85.6 deg
+     - 82.9 and 85.8 deg
+     - 80.9 and 84.1 deg
+   * - Trimmed tail error (code)
+     - 1.19% (5)
+     - 0.80% (4)
+     - 1.29% (11)
+   * - OTA1 gain over +-0.85 V (``ota1_gain``)
+     - 54.8 dB
+     - 55.0 dB
+     - 59.4 dB
+
+Every block works at these crossings and every row holds there, but the swing gain keeps less than 1 dB of
+margin at both hot crossings at 1.7 V. The DC sweep inside ``ota1_loop``, which holds the summing nodes with
+its bench-only paths, reads 53.9 dB and 53.5 dB there, a little lower than the row's own bench.
