@@ -55,7 +55,7 @@ xtn tn2 vcmi p1 0 sw_n
 
 .control
 save v(outp) v(outn) v(p2)
-tran 1n 11.2u
+tran 2n 11.2u
 let vout = v(outp) - v(outn)
 let phase2 = v(p2)
 linearize vout phase2

@@ -1,6 +1,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here margin.tcl]
 source [file join $here waveform.tcl]
+source [file join $here spice.tcl]
 
 # Phase margins of a loop bench from the loop gains that its deck wrote. The differential margin is
 # given only where the deck's AC and transient gains agree within 1 dB, so that the bench-only DC
@@ -10,10 +11,7 @@ proc loop_margin {folder} {
     set log [read $channel]
     close $channel
     foreach name {gain_ac_db gain_tran_db} {
-        if {![regexp -line -- "^\\s*$name\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
-            error "loop_margin: run.log prints no $name"
-        }
-        set gains($name) $value
+        set gains($name) [spice::value $log $name]
     }
     set figures {}
     foreach {file name} {dloop.txt pm_deg cmloop.txt cm_pm_deg} {

@@ -4,10 +4,7 @@ source [file join $here trim_bench.tcl]
 # Supply power of the whole modulator over 50 cycles after start-up, at the trimmed code.
 proc power_bench {folder} {
     lassign [trim::search $folder] code sweep
-    set bits {}
-    for {set bit 0} {$bit < 4} {incr bit} {
-        dict set bits bit$bit [expr {($code >> $bit) & 1}]
-    }
+    set bits [trim::bits $code]
     set text [spice::run $folder power_run [file join $spice::root benches power_run.sp] $bits]
     spice::count_cpu $text
     set current [spice::value $text supply_ua]

@@ -12,10 +12,7 @@ proc settle::bench {folder} {
     variable step_start
     variable expected
     lassign [trim::search $folder] code sweep
-    set bits {}
-    for {set bit 0} {$bit < 4} {incr bit} {
-        dict set bits bit$bit [expr {($code >> $bit) & 1}]
-    }
+    set bits [trim::bits $code]
     spice::count_cpu [spice::run $folder settle_step [file join $spice::root benches settle_step.sp] $bits]
     lassign [waveform::read [file join $folder step.txt] {time vout phase2}] times vout phase2
 

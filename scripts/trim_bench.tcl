@@ -22,6 +22,15 @@ proc trim::search {folder} {
     return [list [trim::pick $sweep $target_ua] $sweep]
 }
 
+# The code as the parameters bit0 to bit3 of a deck body.
+proc trim::bits {code} {
+    set bits {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        dict set bits bit$bit [expr {($code >> $bit) & 1}]
+    }
+    return $bits
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [pwd]}]
     if {[catch {trim::search $folder} result]} {

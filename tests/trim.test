@@ -1,7 +1,7 @@
 package require tcltest 2
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts trim.tcl]
+source [file join $root scripts trim_bench.tcl]
 set cases [file join $root tests cases]
 
 test trim-nominal {39.9 uA at code 11 is closest to 40 uA, 0.25% off} -body {
@@ -37,5 +37,9 @@ test trim-short {a sweep without code 5 fails} -body {
 test trim-twice {a code given twice fails} -body {
     trim::read_sweep [file join $cases sweep_twice.txt]
 } -returnCodes error -match glob -result {*code 3 twice*}
+
+test trim-bits {code 11 drives bits 0, 1 and 3 high, the least significant first} -body {
+    trim::bits 11
+} -result {bit0 1 bit1 1 bit2 0 bit3 1}
 
 cleanupTests
