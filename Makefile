@@ -9,7 +9,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all netlists test convert trim switches noise crossings signoff clean
+.PHONY: all netlists test convert trim switches noise crossings signoff plots clean
 all: netlists
 
 # NETLISTS
@@ -49,3 +49,13 @@ CROSSINGS := ff_hot_low,ss_hot_passives_low,ff_cold_passives_high
 crossings: netlists
 	signoff sim signoff/crossings/crossings.toml switches clkgen bias_loop ota1_loop ota2_loop trim --corner $(CROSSINGS) -j $(JOBS)
 	signoff sim signoff/crossings/crossings.toml cmp --corner $(CROSSINGS) --samples 0 -j $(JOBS)
+
+# DATASHEET PLOTS
+# Drawn from the logs of the last `make signoff` (build/signoff/sucdelta), so run that first.
+RUN := build/signoff/sucdelta
+plots:
+	@mkdir -p build/plots
+	tclsh scripts/plot.tcl gain $(RUN) build/plots/ota1_gain.mvg
+	tclsh scripts/plot.tcl trim $(RUN) build/plots/trim.mvg
+	magick -font DejaVu-Sans mvg:build/plots/ota1_gain.mvg doc/plots/ota1_gain.png
+	magick -font DejaVu-Sans mvg:build/plots/trim.mvg doc/plots/trim.png

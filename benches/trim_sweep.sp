@@ -1,5 +1,5 @@
 .param tseg=1u
-.param tfirst=2u
+.param tfirst=4u
 
 * SUPPLIES AND REFERENCES
 vdd vddsrc 0 {vdd}
@@ -55,10 +55,10 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 p
 
 .control
 save i(vddt)
-tran 5n 17u
+tran 5n 19u
 let code = 0
 while code lt 16
-  let stop = 2u + code * 1u
+  let stop = 4u + code * 1u
   let start = stop - 0.3u
   meas tran tail avg i(vddt) from=$&start to=$&stop
   let tail_ua = tail * 1e6
