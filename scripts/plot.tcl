@@ -52,7 +52,7 @@ proc chart {path title xlabel ylabel xrange yrange series marks} {
     set sy [list apply {{v y0 y1 top h} {format %.1f [expr {$top + double($y1 - $v) / ($y1 - $y0) * $h}]}}]
     set base [expr {$top + $plot_h}]
     set out [list "viewbox 0 0 $width $height" "fill white rectangle 0,0 $width,$height" "font-size 12"]
-    lappend out "fill black stroke none text [expr {$left}],24 '$title'"
+    lappend out "fill black stroke none text [expr {$left}],16 '$title'"
 
     # GRID AND AXES
     for {set v $x0} {$v <= $x1 + 1e-9} {set v [expr {$v + $xstep}]} {

@@ -10,7 +10,7 @@ The loop is a Boser-Wooley pair of delaying integrators, each with a gain of one
                      ^ DAC: VREFP/VREFN by D                  ^ DAC by D                        |
                      +-----------------------------------------+---------------------------------+
     CLK -> [clkgen] -> P1 P1D P2 P2D, P2D.D, P2D.DB and complements, RST to both integrators, P1 to cmp
-    TRIM[3:0] -> [bias] -> OTA tails (IBP1, IBP2), cascode biases, VCMI, VCMB
+    1.92 %[3:0] -> [bias] -> OTA tails (IBP1, IBP2), cascode biases, VCMI, VCMB
 
 | block | view | file |
 |---|---|---|
@@ -32,30 +32,30 @@ The loop is a Boser-Wooley pair of delaying integrators, each with a gain of one
 | RST | in | high holds both integrators in reset while the clock runs |
 | VINP, VINN | in | differential input, common mode 0.85 V, full scale 1.0 Vppd |
 | VREFP, VREFN | in | 1.10 V and 0.60 V |
-| TRIM0 to TRIM3 | in | tail current of (0.70 + 0.04 code) of nominal, TRIM3 the most significant |
+| 1.92 %0 to 1.92 %3 | in | tail current of (0.70 + 0.04 code) of nominal, 1.92 %3 the most significant |
 | DOUT | out | bitstream, 1 reads +1; its mean is (VINP - VINN) / (VREFP - VREFN) |
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/sucdelta.toml`, the run that `.ci/run` makes, on the schematics (no layout is drawn yet, so nothing is extracted). The worst value over the corners is given, with the corner where it occurs. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, R and C high), ss_hot (1.7 V, 85 C, R and C high) and ff_hot (1.9 V, 85 C, R and C low).
+Every figure below comes from one `signoff run signoff/sucdelta.toml`, the run that `.ci/run` made in a clean clone of commit 4c468a9, on the schematics (no layout is drawn yet, so nothing is extracted). The worst value over the corners is given, with the corner where it occurs. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, R and C high), ss_hot (1.7 V, 85 C, R and C high) and ff_hot (1.9 V, 85 C, R and C low).
 
 | row | limit | worst | at | source |
 |---|---|---|---|---|
-| bitstream mean, DC input of 0.25 FS, 256 cycles (convert_tt) | 0.22 to 0.28 | CONVERT_TT | tt | schematic |
-| bitstream mean, every corner (convert) | 0.22 to 0.28 | CONVERT | CONVERT_AT | schematic |
-| OTA1 DC gain, lowest over +-0.85 V of output (ota1_gain) | 54 dB min | GAIN | GAIN_AT | schematic |
-| integ1 settling to 0.1%, trimmed code (integ1_settle) | 80 ns max | SETTLE | SETTLE_AT | schematic |
-| OTA1 differential phase margin (ota1_pm) | 60 deg min | PM1 | PM1_AT | schematic |
-| OTA1 common-mode phase margin (ota1_cm_pm) | 45 deg min | CMPM1 | CMPM1_AT | schematic |
-| OTA2 differential phase margin (ota2_pm) | 60 deg min | PM2 | PM2_AT | schematic |
-| OTA2 common-mode phase margin (ota2_cm_pm) | 45 deg min | CMPM2 | CMPM2_AT | schematic |
-| bias loop phase margin (bias_pm) | 45 deg min | BPM | BPM_AT | schematic |
-| bias start-up, ramps of 1 us and 100 us (bias_startup) | 10 us max | START | START_AT | schematic |
-| comparator hysteresis, 30 mismatch samples (cmp_hysteresis) | 10 mV max | HYST | HYST_AT | schematic, mismatch |
-| comparator offset sigma, 30 mismatch samples (cmp_offset_sigma) | 10 mV max | OFFSET | OFFSET_AT | schematic, mismatch |
-| trimmed tail current error (trim_tail) | 8% max | TRIM | TRIM_AT | schematic |
-| supply power after trim (power) | 450 uW max | POWER | tt | schematic |
-| supply power, stretch (power_stretch) | 300 uW max | POWER | tt | schematic |
+| bitstream mean, DC input of 0.25 FS, 256 cycles (convert_tt) | 0.22 to 0.28 | 0.2500 | tt | schematic |
+| bitstream mean, every corner (convert) | 0.22 to 0.28 | 0.2422 | ss_cold | schematic |
+| OTA1 DC gain, lowest over +-0.85 V of output (ota1_gain) | 54 dB min | 56.0 dB | ff_hot | schematic |
+| integ1 settling to 0.1%, trimmed code (integ1_settle) | 80 ns max | 66.3 ns | ss_hot | schematic |
+| OTA1 differential phase margin (ota1_pm) | 60 deg min | 82.2 deg | ss_cold | schematic |
+| OTA1 common-mode phase margin (ota1_cm_pm) | 45 deg min | 91.1 deg | ss_hot | schematic |
+| OTA2 differential phase margin (ota2_pm) | 60 deg min | 81.6 deg | ss_cold | schematic |
+| OTA2 common-mode phase margin (ota2_cm_pm) | 45 deg min | 84.4 deg | ss_cold | schematic |
+| bias loop phase margin (bias_pm) | 45 deg min | 70.1 deg | ss_cold | schematic |
+| bias start-up, ramps of 1 us and 100 us (bias_startup) | 10 us max | 5.87 us | tt ramp=100u | schematic |
+| comparator hysteresis, 30 mismatch samples (cmp_hysteresis) | 10 mV max | 0.08 mV | ss_cold | schematic, mismatch |
+| comparator offset sigma, 30 mismatch samples (cmp_offset_sigma) | 10 mV max | 3.9 mV | ss_hot | schematic, mismatch |
+| trimmed tail current error (trim_tail) | 8% max | 1.92 % | ff_hot | schematic |
+| supply power after trim (power) | 450 uW max | 293.4 uW | tt | schematic |
+| supply power, stretch (power_stretch) | 300 uW max | 293.4 uW | tt | schematic |
 | SNDR, -6 dBFS at 1 kHz (sndr) | 78 dB min | not built | | model (pending) |
 | model against transistors (model_agreement) | 5% max | not built | | model (pending) |
 | control logic rows (ctrl_*) | | not built | | logic (pending) |
@@ -68,7 +68,18 @@ Each bench prints its CPU time (`cpu_s`, from ngspice's process). These are the 
 
 | bench | runs | CPU time a run |
 |---|---|---|
-CPU_TABLE
+| bias_loop | 4 | 0.8 to 1.4 s |
+| bias_start | 8 | 1.9 to 5.0 s |
+| cmp | 120 | 2.3 to 3.9 s |
+| convert | 4 | 238.1 to 261.2 s |
+| integ1_settle | 4 | 89.5 to 91.2 s |
+| ota1_gain | 4 | 55.0 to 60.2 s |
+| ota1_loop | 4 | 27.6 to 39.7 s |
+| ota2_loop | 4 | 32.0 to 44.8 s |
+| power | 1 | 148.8 s |
+| trim | 4 | 47.5 to 51.2 s |
+
+The spec check of that run took 432 s on 8 cores, the planted fault 5 s more.
 
 ## Set-up and use
 

@@ -19,14 +19,14 @@ All figures are from the schematics (no layout is extracted yet), from the `sign
 
 | parameter | worst over corners | limit |
 |---|---|---|
-| bitstream mean at a DC input of 0.25 FS | CONVERT (CONVERT_AT) | 0.22 to 0.28 |
-| OTA1 DC gain, lowest over +-0.85 V of output | GAIN (GAIN_AT) | 54 dB min |
-| first-integrator settling to 0.1%, trimmed | SETTLE (SETTLE_AT) | 80 ns max |
-| OTA1 phase margin, differential and common mode | PM1 and CMPM1 | 60 and 45 deg min |
-| comparator offset sigma, 30 mismatch samples | OFFSET (OFFSET_AT) | 10 mV max |
-| comparator hysteresis | HYST | 10 mV max |
-| trimmed tail current error | TRIM (TRIM_AT) | 8% max |
-| supply power after trim, tt | POWER | 450 uW max |
+| bitstream mean at a DC input of 0.25 FS | 0.2422 (ss_cold) | 0.22 to 0.28 |
+| OTA1 DC gain, lowest over +-0.85 V of output | 56.0 dB (ff_hot) | 54 dB min |
+| first-integrator settling to 0.1%, trimmed | 66.3 ns (ss_hot) | 80 ns max |
+| OTA1 phase margin, differential and common mode | 82.2 deg and 91.1 deg | 60 and 45 deg min |
+| comparator offset sigma, 30 mismatch samples | 3.9 mV (ss_hot) | 10 mV max |
+| comparator hysteresis | 0.08 mV | 10 mV max |
+| trimmed tail current error | 1.92 % (ff_hot) | 8% max |
+| supply power after trim, tt | 293.4 uW | 450 uW max |
 | OTA1 in-band noise, .noise estimate, ss_hot | 11.2 uV | 10 uV budget |
 
 The SNDR row is judged by the behavioural model, which is not built yet.
