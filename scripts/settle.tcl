@@ -66,3 +66,18 @@ proc settle::at {times values time} {
     }
     error "settle: $time lies after the trace"
 }
+
+# The first time after a given one at which a trace rises through a level, interpolated.
+proc settle::rising {times values level after} {
+    set previous ""
+    foreach time $times value $values {
+        if {$time > $after && $previous ne ""} {
+            lassign $previous t0 v0
+            if {$v0 < $level && $value >= $level} {
+                return [expr {$t0 + ($time - $t0) * ($level - $v0) / ($value - $v0)}]
+            }
+        }
+        set previous [list $time $value]
+    }
+    error "settle: the trace never rises through $level after $after"
+}

@@ -17,20 +17,8 @@ proc settle::bench {folder} {
     lassign [waveform::read [file join $folder step.txt] {time vout phase2}] times vout phase2
 
     # START AT THE 50% RISE OF PHASE 2 AT THE CORE
-    set half [expr {$::env(SIGNOFF_VDD) / 2.0}]
-    set start ""
-    set previous ""
-    foreach time $times level $phase2 {
-        if {$time > $step_start + 50e-9 && $previous ne "" && [lindex $previous 1] < $half && $level >= $half} {
-            lassign $previous t0 v0
-            set start [expr {$t0 + ($time - $t0) * ($half - $v0) / ($level - $v0)}]
-            break
-        }
-        set previous [list $time $level]
-    }
-    if {$start eq ""} {
-        error "settle: phase 2 never rises after the sample of +FS"
-    }
+    set start [settle::rising $times $phase2 [expr {$::env(SIGNOFF_VDD) / 2.0}] [expr {$step_start + 50e-9}]]
+
     # The held level is read 2 ns before the phase edge, ahead of its feedthrough.
     set held [expr {$start - 2e-9}]
     set seconds [settle::measure $times $vout $start $expected $held]

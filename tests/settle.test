@@ -66,4 +66,18 @@ test settle-lengths {unequal lists fail} -body {
     settle::measure {0 1e-9 2e-9} {0 0.5} 0 0.5
 } -returnCodes error -match glob -result {*differ in length*}
 
+test settle-rising {a clock that rises at 10, 30 and 50 ns gives 30.25 ns after 20 ns} -body {
+    set times {}
+    set values {}
+    foreach t {0 10 10.5 20 20.5 30 30.5 40 40.5 50 50.5} v {0 0 1.8 1.8 0 0 1.8 1.8 0 0 1.8} {
+        lappend times [expr {$t * 1e-9}]
+        lappend values $v
+    }
+    format %.2f [expr {1e9 * [settle::rising $times $values 0.9 20e-9]}]
+} -result 30.25
+
+test settle-falling-only {a trace that only falls after the given time fails} -body {
+    settle::rising {0 1e-9 2e-9 3e-9} {0 1.8 1.8 0} 0.9 1.5e-9
+} -returnCodes error -match glob -result {*never rises through 0.9*}
+
 cleanupTests
