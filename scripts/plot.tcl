@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] trim.tcl]
+
 set corners {tt ss_cold ss_hot ff_hot}
 set colours {tt #1f5fa8 ss_cold #2a9d4a ss_hot #c4432b ff_hot #8a4fb0}
 
@@ -25,15 +27,11 @@ proc gain_series {folder corner} {
 }
 
 proc trim_series {folder corner} {
-    set channel [open [file join $folder spec trim $corner sweep.txt]]
     set points {}
-    foreach line [split [read $channel] "\n"] {
-        if {[llength $line] == 2 && [string index $line 0] ne "#"} {
-            lappend points $line
-        }
+    dict for {code current} [trim::read_sweep [file join $folder spec trim $corner sweep.txt]] {
+        lappend points [list $code $current]
     }
-    close $channel
-    return $points
+    return [lsort -integer -index 0 $points]
 }
 
 # LINE CHART IN IMAGEMAGICK'S DRAWING LANGUAGE

@@ -6,7 +6,6 @@ proc power_bench {folder} {
     lassign [trim::search $folder] code sweep
     set bits [trim::bits $code]
     set text [spice::run $folder power_run [file join $spice::root benches power_run.sp] $bits]
-    spice::count_cpu $text
     set current [spice::value $text supply_ua]
     return [list $code $current [expr {$current * $::env(SIGNOFF_VDD)}]]
 }

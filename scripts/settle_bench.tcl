@@ -13,7 +13,7 @@ proc settle::bench {folder} {
     variable expected
     lassign [trim::search $folder] code sweep
     set bits [trim::bits $code]
-    spice::count_cpu [spice::run $folder settle_step [file join $spice::root benches settle_step.sp] $bits]
+    spice::run $folder settle_step [file join $spice::root benches settle_step.sp] $bits
     lassign [waveform::read [file join $folder step.txt] {time vout phase2}] times vout phase2
 
     # START AT THE 50% RISE OF PHASE 2 AT THE CORE

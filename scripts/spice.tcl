@@ -4,7 +4,8 @@ namespace eval spice {
 }
 
 # Writes a deck from the corner's header, the cells' netlist and a body file, and runs ngspice on it.
-# The body may name the project's folder as $ROOT and set parameters from values, a dict.
+# The body may name the project's folder as $ROOT and set parameters from values, a dict. It must
+# print its CPU time (scripts/cpu_time.tcl), which is added to cpu_seconds.
 proc spice::run {folder name body_file values} {
     variable root
     foreach variable {SIGNOFF_HEADER SIGNOFF_NETLIST} {
@@ -44,6 +45,7 @@ proc spice::run {folder name body_file values} {
     if {$status && [lindex $::errorCode 0] eq "CHILDSTATUS"} {
         error "spice: ngspice exited with status [lindex $::errorCode 2] on $name; see $log"
     }
+    spice::count_cpu $text
     return $text
 }
 

@@ -10,7 +10,6 @@ namespace eval trim {
 proc trim::search {folder} {
     variable target_ua
     set text [spice::run $folder trim_sweep [file join $spice::root benches trim_sweep.sp] {}]
-    spice::count_cpu $text
     set sweep_file [file join $folder sweep.txt]
     set channel [open $sweep_file w]
     puts $channel "# code tail_ua"

@@ -30,6 +30,14 @@ test spice-error {a deck that ngspice cannot run fails} -setup {
     removeDirectory spice_run
 } -returnCodes error -match glob -result {spice: broken failed*}
 
+test spice-no-cpu {a deck that does not print its CPU time fails} -setup {
+    set folder [makeDirectory spice_run]
+} -body {
+    spice::run $folder no_cpu [file join $cases spice_no_cpu.sp] {}
+} -cleanup {
+    removeDirectory spice_run
+} -returnCodes error -match glob -result {*prints no cpu_s*}
+
 test spice-no-value {a figure the log does not print fails} -body {
     spice::value "half = 0.5\n" quarter
 } -returnCodes error -match glob -result {*prints no quarter*}

@@ -5,5 +5,6 @@ r2 b 0 3k
 op
 let half = v(b)
 print half
+shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end
