@@ -27,10 +27,10 @@ vholdb gateb 0 pulse(0 {vdd} 50n 0.2n 0.2n 1u 2u)
 vfar farsrc 0 pwl(0 0.42 60n 0.42 60.2n 1.28)
 rfar farsrc far 200
 xhold far held gate gateb vdd 0 sw_tg
-xcs1 held 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-xcs2 held 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-xcs3 held 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-xcs4 held 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcs1 0 held sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcs2 0 held sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcs3 0 held sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcs4 0 held sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 
 .control
 op

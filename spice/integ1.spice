@@ -10,10 +10,10 @@ xcmfb VDD VSS OUTP OUTN cmc VREFP VREFN VCMB P1 P1B P2 P2B cmfb_sc
 xinp INP botp P1D P1DB VDD VSS sw_tg
 xrpp VREFP botp P2DP P2DPB VDD VSS sw_tg
 xrnp VREFN botp P2DN P2DNB VDD VSS sw_tg
-xcsp1 botp topp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-xcsp2 botp topp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-xcsp3 botp topp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-xcsp4 botp topp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcsp1 topp botp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcsp2 topp botp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcsp3 topp botp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcsp4 topp botp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xtsp topp VCMI P1 VSS sw_n
 xtip topp sump P2 VSS sw_n
 xcip1 sump OUTP sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
@@ -29,10 +29,10 @@ xcip8 sump OUTP sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xinn INN botn P1D P1DB VDD VSS sw_tg
 xrpn VREFN botn P2DP P2DPB VDD VSS sw_tg
 xrnn VREFP botn P2DN P2DNB VDD VSS sw_tg
-xcsn1 botn topn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-xcsn2 botn topn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-xcsn3 botn topn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-xcsn4 botn topn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcsn1 topn botn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcsn2 topn botn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcsn3 topn botn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcsn4 topn botn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xtsn topn VCMI P1 VSS sw_n
 xtin topn sumn P2 VSS sw_n
 xcin1 sumn OUTN sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1

@@ -10,7 +10,7 @@ xcmfb VDD VSS OUTP OUTN cmc VREFP VREFN VCMB P1 P1B P2 P2B cmfb_sc
 xinp INP botp P1D P1DB VDD VSS sw_tg
 xrpp VREFP botp P2DP P2DPB VDD VSS sw_tg
 xrnp VREFN botp P2DN P2DNB VDD VSS sw_tg
-xcsp botp topp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcsp topp botp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xtsp topp VCMI P1 VSS sw_n
 xtip topp sump P2 VSS sw_n
 xcip1 sump OUTP sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
@@ -20,7 +20,7 @@ xcip2 sump OUTP sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xinn INN botn P1D P1DB VDD VSS sw_tg
 xrpn VREFN botn P2DP P2DPB VDD VSS sw_tg
 xrnn VREFP botn P2DN P2DNB VDD VSS sw_tg
-xcsn botn topn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcsn topn botn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xtsn topn VCMI P1 VSS sw_n
 xtin topn sumn P2 VSS sw_n
 xcin1 sumn OUTN sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
