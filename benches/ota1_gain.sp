@@ -33,9 +33,9 @@ vrst rst 0 0
 
 * INPUT
 * 40 cycles at zero with alternating decisions, then 0.3 V and 0.7 V with the decision held high, so the
-* output walks down 6 steps and up 24 steps of 0.1 V across the full swing. Inputs move in phase 2.
+* output walks down 7 steps and up 23 steps of 0.1 V across the full swing. Inputs move in phase 2.
 .param tdown={40*tcycle+300n}
-.param tup={46*tcycle+300n}
+.param tup={47*tcycle+300n}
 vinp vinpsrc 0 pwl(0 {vcm} {tdown} {vcm} {tdown+1n} {vcm+0.15} {tup} {vcm+0.15} {tup+1n} {vcm+0.35})
 vinn vinnsrc 0 pwl(0 {vcm} {tdown} {vcm} {tdown+1n} {vcm-0.15} {tup} {vcm-0.15} {tup+1n} {vcm-0.35})
 rinp vinpsrc vinp 100
@@ -82,39 +82,22 @@ while index lt count
   let index = index + 1
 end
 
-* GAIN OVER THE SWING
-* Each interval between neighbouring levels gives one gain; the lowest inside +-0.85 V is the figure.
-let worst = 1e12
-let middle = 0
+* LEVELS FOR THE SWING GAIN
+* scripts/swing_gain.tcl takes the gain of each step and interpolates it at the ends of the swing.
 let index = 0
-while index lt count - 1
-  let centre = (vout[index] + vout[index + 1]) / 2
-  let gain = (vout[index + 1] - vout[index]) / (vx[index + 1] - vx[index])
-  echo level $&centre gain $&gain
-  if abs(centre) le 0.85 & abs(vout[index + 1] - vout[index]) gt 0.02
-    if gain lt worst
-      let worst = gain
-    end
-  end
-  if abs(centre) lt 0.06
-    let middle = gain
-  end
+while index lt count
+  let level_out = vout[index]
+  let level_x = vx[index]
+  echo level $&index $&level_out $&level_x
   let index = index + 1
 end
 let span = vecmax(vout) - vecmin(vout)
-let gain_db = 20 * log10(worst)
-let gain_mid_db = 20 * log10(middle)
 meas tran tail_avg avg i(vddt) from=15u to=20u
 let tail_ua = tail_avg * 1e6
 meas tran cm_hi find v(outp) at=19.9u
 meas tran cm_lo find v(outn) at=19.9u
 let out_cm = (cm_hi + cm_lo) / 2
-print span out_cm tail_ua gain_mid_db
-if span gt 1.7 & worst gt 1 & middle gt 1
-  print gain_db
-else
-  echo the output did not cover the swing, or a gain was not positive
-end
+print span out_cm tail_ua
 shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end

@@ -92,8 +92,8 @@ xrsto outp outn rst rstb vdd 0 sw_tg
 * NEXT-STAGE LOAD
 xldp outp c2tp vdd 0 vdd 0 sw_tg
 xldn outn c2tn vdd 0 vdd 0 sw_tg
-xc2p c2tp c2bp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-xc2n c2tn c2bn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xc2p c2bp c2tp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xc2n c2bn c2tn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xc2sp c2bp vcmi vdd 0 sw_n
 xc2sn c2bn vcmi vdd 0 sw_n
 * wiring estimate
@@ -183,6 +183,8 @@ set itail_ua = "$&itail_ua"
 
 * DC GAIN OVER THE OUTPUT RANGE
 save v(outp) v(outn) v(gp) v(gn)
+* The gain is a ratio of microvolt steps at the gates, which default tolerances turn into noise.
+option reltol=1e-6 vntol=1e-9
 dc vsweep -0.85 0.85 0.025
 let vodc = v(outp) - v(outn)
 let gdc = db(deriv(vodc) / deriv(v(gp) - v(gn)))

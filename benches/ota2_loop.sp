@@ -161,6 +161,8 @@ set itail_ua = "$&itail_ua"
 
 * DC GAIN OVER THE OUTPUT RANGE
 save v(outp) v(outn) v(gp) v(gn)
+* The gain is a ratio of microvolt steps at the gates, which default tolerances turn into noise.
+option reltol=1e-6 vntol=1e-9
 dc vsweep -0.85 0.85 0.025
 let vodc = v(outp) - v(outn)
 let gdc = db(deriv(vodc) / deriv(v(gp) - v(gn)))

@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] trim.tcl]
+source [file join [file dirname [file normalize [info script]]] swing_gain.tcl]
 
 set corners {tt ss_cold ss_hot ff_hot}
 set colours {tt #1f5fa8 ss_cold #2a9d4a ss_hot #c4432b ff_hot #8a4fb0}
@@ -9,7 +10,8 @@ proc gain_series {folder corner} {
     set text [read $channel]
     close $channel
     set points {}
-    foreach {-> level gain} [regexp -all -inline -line {^level (\S+) gain (\S+)$} $text] {
+    foreach point [swing::curve [swing::read_levels $text]] {
+        lassign $point level gain
         if {$gain > 1 && abs($level) <= 1.0} {
             lappend points [list $level [expr {20.0 * log10($gain)}]]
         }
