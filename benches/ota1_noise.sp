@@ -84,8 +84,8 @@ xrsto outp outn rst rstb vdd 0 sw_tg
 * NEXT-STAGE LOAD
 xldp outp c2tp vdd 0 vdd 0 sw_tg
 xldn outn c2tn vdd 0 vdd 0 sw_tg
-xc2p c2tp c2bp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-xc2n c2tn c2bn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xc2p c2bp c2tp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xc2n c2bn c2tn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xc2sp c2bp vcmi vdd 0 sw_n
 xc2sn c2bn vcmi vdd 0 sw_n
 * wiring estimate
@@ -122,14 +122,14 @@ setplot noise2
 * DEVICE GROUPS
 let pair = sqrt(inoise_total.m.xota.xm16.msky130_fd_pr__pfet_01v8_lvt^2 + inoise_total.m.xota.xm17.msky130_fd_pr__pfet_01v8_lvt^2) * 1e6
 let tail = sqrt(inoise_total.m.xota.xm2.msky130_fd_pr__pfet_01v8^2 + inoise_total.m.xota.xm3.msky130_fd_pr__pfet_01v8^2 + inoise_total.m.xota.xm4.msky130_fd_pr__pfet_01v8^2 + inoise_total.m.xota.xm5.msky130_fd_pr__pfet_01v8^2) * 1e6
-let sinks = sqrt(inoise_total.m.xota.xm18.msky130_fd_pr__nfet_01v8^2 + inoise_total.m.xota.xm19.msky130_fd_pr__nfet_01v8^2) * 1e6
+let sinks = sqrt(inoise_total.m.xota.xm18.msky130_fd_pr__nfet_01v8^2 + inoise_total.m.xota.xm19.msky130_fd_pr__nfet_01v8^2 + inoise_total.m.xota.xm20.msky130_fd_pr__nfet_01v8^2 + inoise_total.m.xota.xm21.msky130_fd_pr__nfet_01v8^2) * 1e6
 let ncasc = sqrt(inoise_total.m.xota.xm14.msky130_fd_pr__nfet_01v8^2 + inoise_total.m.xota.xm15.msky130_fd_pr__nfet_01v8^2) * 1e6
 let psrc = sqrt(inoise_total.m.xota.xm6.msky130_fd_pr__pfet_01v8^2 + inoise_total.m.xota.xm7.msky130_fd_pr__pfet_01v8^2 + inoise_total.m.xota.xm8.msky130_fd_pr__pfet_01v8^2 + inoise_total.m.xota.xm9.msky130_fd_pr__pfet_01v8^2 + inoise_total.m.xota.xm10.msky130_fd_pr__pfet_01v8^2 + inoise_total.m.xota.xm11.msky130_fd_pr__pfet_01v8^2) * 1e6
 let pcasc = sqrt(inoise_total.m.xota.xm12.msky130_fd_pr__pfet_01v8^2 + inoise_total.m.xota.xm13.msky130_fd_pr__pfet_01v8^2) * 1e6
 * flicker of the OTA devices alone
-let flicker = sqrt(inoise_total.m.xota.xm16.msky130_fd_pr__pfet_01v8_lvt.1overf^2 + inoise_total.m.xota.xm17.msky130_fd_pr__pfet_01v8_lvt.1overf^2 + inoise_total.m.xota.xm2.msky130_fd_pr__pfet_01v8.1overf^2 + inoise_total.m.xota.xm3.msky130_fd_pr__pfet_01v8.1overf^2 + inoise_total.m.xota.xm4.msky130_fd_pr__pfet_01v8.1overf^2 + inoise_total.m.xota.xm5.msky130_fd_pr__pfet_01v8.1overf^2 + inoise_total.m.xota.xm18.msky130_fd_pr__nfet_01v8.1overf^2 + inoise_total.m.xota.xm19.msky130_fd_pr__nfet_01v8.1overf^2 + inoise_total.m.xota.xm14.msky130_fd_pr__nfet_01v8.1overf^2 + inoise_total.m.xota.xm15.msky130_fd_pr__nfet_01v8.1overf^2 + inoise_total.m.xota.xm6.msky130_fd_pr__pfet_01v8.1overf^2 + inoise_total.m.xota.xm7.msky130_fd_pr__pfet_01v8.1overf^2 + inoise_total.m.xota.xm8.msky130_fd_pr__pfet_01v8.1overf^2 + inoise_total.m.xota.xm9.msky130_fd_pr__pfet_01v8.1overf^2 + inoise_total.m.xota.xm10.msky130_fd_pr__pfet_01v8.1overf^2 + inoise_total.m.xota.xm11.msky130_fd_pr__pfet_01v8.1overf^2 + inoise_total.m.xota.xm12.msky130_fd_pr__pfet_01v8.1overf^2 + inoise_total.m.xota.xm13.msky130_fd_pr__pfet_01v8.1overf^2 + inoise_total.m.xota.xm1.msky130_fd_pr__pfet_01v8.1overf^2) * 1e6
+let flicker = sqrt(inoise_total.m.xota.xm16.msky130_fd_pr__pfet_01v8_lvt.1overf^2 + inoise_total.m.xota.xm17.msky130_fd_pr__pfet_01v8_lvt.1overf^2 + inoise_total.m.xota.xm2.msky130_fd_pr__pfet_01v8.1overf^2 + inoise_total.m.xota.xm3.msky130_fd_pr__pfet_01v8.1overf^2 + inoise_total.m.xota.xm4.msky130_fd_pr__pfet_01v8.1overf^2 + inoise_total.m.xota.xm5.msky130_fd_pr__pfet_01v8.1overf^2 + inoise_total.m.xota.xm18.msky130_fd_pr__nfet_01v8.1overf^2 + inoise_total.m.xota.xm19.msky130_fd_pr__nfet_01v8.1overf^2 + inoise_total.m.xota.xm20.msky130_fd_pr__nfet_01v8.1overf^2 + inoise_total.m.xota.xm21.msky130_fd_pr__nfet_01v8.1overf^2 + inoise_total.m.xota.xm14.msky130_fd_pr__nfet_01v8.1overf^2 + inoise_total.m.xota.xm15.msky130_fd_pr__nfet_01v8.1overf^2 + inoise_total.m.xota.xm6.msky130_fd_pr__pfet_01v8.1overf^2 + inoise_total.m.xota.xm7.msky130_fd_pr__pfet_01v8.1overf^2 + inoise_total.m.xota.xm8.msky130_fd_pr__pfet_01v8.1overf^2 + inoise_total.m.xota.xm9.msky130_fd_pr__pfet_01v8.1overf^2 + inoise_total.m.xota.xm10.msky130_fd_pr__pfet_01v8.1overf^2 + inoise_total.m.xota.xm11.msky130_fd_pr__pfet_01v8.1overf^2 + inoise_total.m.xota.xm12.msky130_fd_pr__pfet_01v8.1overf^2 + inoise_total.m.xota.xm13.msky130_fd_pr__pfet_01v8.1overf^2 + inoise_total.m.xota.xm1.msky130_fd_pr__pfet_01v8.1overf^2) * 1e6
 let total = inoise_total * 1e6
-* bias: the IBP diode, the bias cell and the switches, as what the OTA groups leave
+* bias: the IBP diode, the bias cell, the CMFB and the switches, as what the OTA groups leave
 let bias = sqrt(total^2 - pair^2 - tail^2 - sinks^2 - ncasc^2 - psrc^2 - pcasc^2)
 
 echo "noise_uv = $&total"

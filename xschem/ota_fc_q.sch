@@ -64,22 +64,22 @@ C {lab_pin.sym} 690 -300 0 0 {name=l43 lab=IBP}
 C {lab_pin.sym} 730 -300 0 0 {name=l44 lab=VDD}
 T {output sources, 3 x IBP a side} 430 -530 0 0 0.3 0.3 {}
 T {CASCODES, L 0.5, PMOS 2 um/uA, NMOS 1 um/uA} 900 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 950 -450 0 0 {name=M12 L=0.5 W=15 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0.0193 nrs=0.0193 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 950 -450 0 0 {name=M12 L=0.5 W=30 nf=1 mult=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd=0.00967 nrs=0.00967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 970 -420 0 0 {name=l45 lab=OUTP}
 C {lab_pin.sym} 970 -480 0 0 {name=l46 lab=SP}
 C {lab_pin.sym} 930 -450 0 0 {name=l47 lab=VBPC}
 C {lab_pin.sym} 970 -450 0 0 {name=l48 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -450 0 0 {name=M13 L=0.5 W=15 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0.0193 nrs=0.0193 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -450 0 0 {name=M13 L=0.5 W=30 nf=1 mult=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd=0.00967 nrs=0.00967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -420 0 0 {name=l49 lab=OUTN}
 C {lab_pin.sym} 1120 -480 0 0 {name=l50 lab=SN}
 C {lab_pin.sym} 1080 -450 0 0 {name=l51 lab=VBPC}
 C {lab_pin.sym} 1120 -450 0 0 {name=l52 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 950 -200 0 0 {name=M14 L=0.5 W=7.5 nf=1 mult=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 nrd=0.0387 nrs=0.0387 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 950 -200 0 0 {name=M14 L=0.5 W=15 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0.01933 nrs=0.01933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 970 -230 0 0 {name=l53 lab=OUTP}
 C {lab_pin.sym} 970 -170 0 0 {name=l54 lab=FP}
 C {lab_pin.sym} 930 -200 0 0 {name=l55 lab=VBNC}
 C {lab_pin.sym} 970 -200 0 0 {name=l56 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -200 0 0 {name=M15 L=0.5 W=7.5 nf=1 mult=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 nrd=0.0387 nrs=0.0387 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -200 0 0 {name=M15 L=0.5 W=15 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0.01933 nrs=0.01933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -230 0 0 {name=l57 lab=OUTN}
 C {lab_pin.sym} 1120 -170 0 0 {name=l58 lab=FN}
 C {lab_pin.sym} 1080 -200 0 0 {name=l59 lab=VBNC}
