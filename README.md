@@ -10,7 +10,7 @@ The loop is a Boser-Wooley pair of delaying integrators, each with a gain of one
                      ^ DAC: VREFP/VREFN by D                  ^ DAC by D                        |
                      +-----------------------------------------+---------------------------------+
     CLK -> [clkgen] -> P1 P1D P2 P2D, P2D.D, P2D.DB and complements, RST to both integrators, P1 to cmp
-    1.92 %[3:0] -> [bias] -> OTA tails (IBP1, IBP2), cascode biases, VCMI, VCMB
+    TRIM[3:0] -> [bias] -> OTA tails (IBP1, IBP2), cascode biases, VCMI, VCMB
 
 | block | view | file |
 |---|---|---|
@@ -32,7 +32,7 @@ The loop is a Boser-Wooley pair of delaying integrators, each with a gain of one
 | RST | in | high holds both integrators in reset while the clock runs |
 | VINP, VINN | in | differential input, common mode 0.85 V, full scale 1.0 Vppd |
 | VREFP, VREFN | in | 1.10 V and 0.60 V |
-| 1.92 %0 to 1.92 %3 | in | tail current of (0.70 + 0.04 code) of nominal, 1.92 %3 the most significant |
+| TRIM0 to TRIM3 | in | tail current of (0.70 + 0.04 code) of nominal, TRIM3 the most significant |
 | DOUT | out | bitstream, 1 reads +1; its mean is (VINP - VINN) / (VREFP - VREFN) |
 
 ## Results
