@@ -6,11 +6,13 @@ The OTA and the bias block meet at current densities, so the replicas in bias gi
 
 | role | device | L (um) | density | OTA1 |
 |---|---|---|---|---|
-| IBP diode, tail, output sources | pfet_01v8 | 2 | 4 um/uA | diode 40, tail 4 x 40, sources 3 x 40 a side |
-| PMOS cascode (VBPC) | pfet_01v8 | 0.5 | 2 um/uA | 60 |
-| NMOS cascode (VBNC) | nfet_01v8 | 0.5 | 1 um/uA | 30 |
-| folding sink, half on VCMB and half on CMC | nfet_01v8 | 8 | 2.8 um/uA | 70 + 70 |
-| input pair | pfet_01v8_lvt | 0.5 | 4 um/uA | 80 |
+| IBP diode, tail | pfet_01v8 | 2 | 4 um/uA | diode 40, tail 4 x 40 |
+| output sources | pfet_01v8 | 6 | 14.6 um/uA | 3 x 146 a side |
+| PMOS cascode (VBPC) | pfet_01v8 | 0.5 | 4 um/uA | 120 |
+| NMOS cascode (VBNC) | nfet_01v8 | 0.5 | 2 um/uA | 60 |
+| folding sink, VCMB half | nfet_01v8 | 12 | 5.1 um/uA | 128 |
+| folding sink, CMC half | nfet_01v8 | 8 | 2.8 um/uA | 70 |
+| input pair | pfet_01v8_lvt | 0.5 | 8 um/uA | 160 |
 
 ## Gain at the ends of the swing
 
@@ -26,4 +28,24 @@ Fix: half of each sink is on VCMB and half on CMC, and the refresh halves are 10
 
 ## Noise
 
-ota1_noise is a .noise estimate. The first cut gave 13.4 to 14.0 uV in band at the input, nearly all flicker from the input pair, the sinks and the PMOS sources, against a budget of 10 uV. The wider input pair halves its own flicker power. The figure for the present design is recorded in doc/design_review.rst.
+ota1_noise is a .noise estimate, referred to the input, 20 Hz to 20 kHz. The first cut gave 13.4 to 14.0 uV, nearly all flicker, and the second 11.2 uV at ss_hot against the budget of 10 uV. Its largest group was the folding sinks (7.4 uV with both halves), ahead of the input pair (6.6 uV) and the PMOS sources (4.8 uV). The bench had left the CMC halves of the sinks out of the sinks group, so they showed up as 5.2 uV of "bias". All four sink devices are now in that group, and the bias figure is what truly remains (0.2 uV).
+
+The third cut moves gate area to where it costs least:
+
+- The PMOS sources went from 40/2 to 146/6. Their flicker power falls with gate area, and their gates hang on the IBP diode, which drives them easily.
+- The VCMB half of each sink went from 70/8 to 128/12. Its gate is driven by the VCMB replica in bias, so it can grow without loading CMC. The replica's current was doubled (5 uA), because with four times the gate area VCMB slewed from zero at 0.07 V/us and had not reached its level 8 us after start-up. ota1_loop's transient then saw the output common mode fall to 0.25 V with phase 2 held.
+- The input pair went from 80/0.5 to 160/0.5. Its gate capacitance lowers the feedback factor, but its gm rises too, and integ1_settle stayed near 54 to 59 ns on the schematic.
+- The CMC half stays at 70/8, because more area there loads the CMFB.
+
+The estimate is now 8.4 uV at ss_hot and 8.1 uV at ff_hot, with the sinks at 6.2 uV, the input pair at 4.9 uV and the sources at 2.3 uV. Flicker is 7.2 uV, above the 4 uV share of the plan, which the input pair's flicker alone would exceed at any area we can afford in the settling budget.
+
+## Long devices against short replicas
+
+At the same W/L, a long device in this kit does not carry the current of a short one. The sources at 120/6 carried 8.4 uA against 10.2 uA in the 40/2 IBP diode at tt, and the VCMB half at 105/12 carried 18% less than the CMC half at 70/8 at the same gate voltage, so CMC had to move to make up the difference. The sources were widened to 146 um and the VCMB half to 128 um from operating-point runs, which brought the branch currents to within 1 to 4% of the design at tt, ss_hot and ff_hot.
+
+## Gain at the ends of the swing, second pass
+
+ota1_gain took the lowest gain over interval centres inside +-0.85 V. Those centres land where the walk happens to step, typically at -0.82 V and +0.78 V, so the steep fall of gain toward +-0.85 V was missed by up to 2 dB. The DC sweep in ota1_loop read the point gain at +-0.85 V and gave 53.5 dB at the hot crossing at 1.7 V where ota1_gain gave 55.0 dB. The two agree once ota1_gain interpolates the gain at the swing ends between the steps on either side (scripts/swing_gain.tcl, with tests in tests/swing.test). The DC sweep itself gave a garbled curve at ss_hot at default tolerances, because the gain is a ratio of microvolt steps at the gates, so it runs at reltol 1e-6.
+
+With the true end-of-swing gain, the cascodes were the first devices to leave saturation at +-0.85 V, while the sinks and sources kept 0.12 to 0.16 V above their saturation voltage. The cascodes were widened (PMOS 120, NMOS 60), the triode replicas in bias that set the source and sink headroom were widened (PMOS 3.0 um, NMOS 2.0 um) to give the cascodes the room, and the cascode replicas followed. A first try with the NMOS triode at 3.0 um left the sinks 15 to 35 mV from triode and cost 6 dB of gain at mid-swing, so it was backed off. The lowest gain over the swing on the schematic is now 57.1 dB at ff_hot and 56.4 dB at the fast, hot crossing at 1.7 V.
+
