@@ -59,3 +59,32 @@ proc trim::pick {sweep target} {
 proc trim::error_pct {sweep code target} {
     return [expr {100.0 * abs([dict get $sweep $code] - $target) / $target}]
 }
+
+# Smallest and largest step between neighbouring codes, in average steps ((I15 - I0) / 15), as {min max}.
+# A sweep that does not rise from code 0 to code 15 has no average step to scale by, and is rejected.
+proc trim::steps {sweep} {
+    variable codes
+    for {set code 0} {$code < $codes} {incr code} {
+        if {![dict exists $sweep $code]} {
+            error "trim: the sweep has no code $code"
+        }
+    }
+    set last [expr {$codes - 1}]
+    set average [expr {([dict get $sweep $last] - [dict get $sweep 0]) / double($last)}]
+    if {$average <= 0} {
+        error "trim: the sweep does not rise from code 0 to code $last"
+    }
+
+    set smallest ""
+    set largest ""
+    for {set code 1} {$code < $codes} {incr code} {
+        set step [expr {([dict get $sweep $code] - [dict get $sweep [expr {$code - 1}]]) / $average}]
+        if {$smallest eq "" || $step < $smallest} {
+            set smallest $step
+        }
+        if {$largest eq "" || $step > $largest} {
+            set largest $step
+        }
+    }
+    return [list $smallest $largest]
+}

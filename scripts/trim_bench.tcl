@@ -37,6 +37,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 1
     }
     lassign $result code sweep
+    if {[catch {trim::steps $sweep} steps]} {
+        puts stderr $steps
+        exit 1
+    }
     dict for {each current} $sweep {
         puts [format "code %2d  tail %.3f uA" $each $current]
     }
@@ -44,4 +48,6 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     puts [format "tail_ua = %.4f" [dict get $sweep $code]]
     puts [format "error_pct = %.4f" [trim::error_pct $sweep $code $trim::target_ua]]
     puts [format "cpu_s = %.2f" $spice::cpu_seconds]
+    puts [format "step_min_lsb = %.4f" [lindex $steps 0]]
+    puts [format "step_max_lsb = %.4f" [lindex $steps 1]]
 }

@@ -42,4 +42,33 @@ test trim-bits {code 11 drives bits 0, 1 and 3 high, the least significant first
     trim::bits 11
 } -result {bit0 1 bit1 1 bit2 0 bit3 1}
 
+test trim-steps-nominal {equal steps of 1.4 uA are one average step each} -body {
+    lassign [trim::steps [trim::read_sweep [file join $cases sweep_nominal.txt]]] smallest largest
+    format "%.2f %.2f" $smallest $largest
+} -result {1.00 1.00}
+
+test trim-steps-gap-early {a gap of three steps at code 2 and half a step at code 13} -body {
+    lassign [trim::steps [trim::read_sweep [file join $cases sweep_gap_early.txt]]] smallest largest
+    format "%.2f %.2f" $smallest $largest
+} -result {0.50 3.00}
+
+test trim-steps-gap-late {the same steps in the other order give the same figures} -body {
+    lassign [trim::steps [trim::read_sweep [file join $cases sweep_gap_late.txt]]] smallest largest
+    format "%.2f %.2f" $smallest $largest
+} -result {0.50 3.00}
+
+test trim-steps-nonmonotonic {a current that falls from code 7 to 8 gives a negative step} -body {
+    lassign [trim::steps [trim::read_sweep [file join $cases sweep_nonmonotonic.txt]]] smallest largest
+    format "%.2f %.2f" $smallest $largest
+} -result {-0.29 2.29}
+
+test trim-steps-falling {a sweep that falls from code 0 to 15 fails} -body {
+    trim::steps [trim::read_sweep [file join $cases sweep_falling.txt]]
+} -returnCodes error -match glob -result {*does not rise from code 0 to code 15*}
+
+test trim-steps-incomplete {a sweep without code 15 fails} -body {
+    set sweep [trim::read_sweep [file join $cases sweep_nominal.txt]]
+    trim::steps [dict remove $sweep 15]
+} -returnCodes error -match glob -result {*has no code 15*}
+
 cleanupTests
