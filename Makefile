@@ -9,7 +9,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all netlists test convert trim switches noise crossings signoff plots clean
+.PHONY: all netlists test convert trim switches noise overload crossings mismatch signoff plots clean
 all: netlists
 
 # NETLISTS
@@ -37,6 +37,9 @@ switches: netlists
 noise: netlists
 	$(SIM) ota1_noise --corner ss_hot,ff_hot -j 2
 
+overload: netlists
+	$(SIM) overload overload_dc --corner tt,ss_cold -j 2
+
 # SIGN-OFF
 signoff: netlists
 	signoff run $(CONFIG) -j $(JOBS)
@@ -49,6 +52,15 @@ CROSSINGS := ff_hot_low,ss_hot_passives_low,ff_cold_passives_high
 crossings: netlists
 	signoff sim signoff/crossings/crossings.toml switches clkgen bias_loop ota1_loop ota2_loop trim --corner $(CROSSINGS) -j $(JOBS)
 	signoff sim signoff/crossings/crossings.toml cmp --corner $(CROSSINGS) --samples 0 -j $(JOBS)
+
+# MISMATCH OF THE TRIM AND THE SWING GAIN
+# The second run goes ahead when the first misses a row, so that the record always holds both.
+MISMATCH := signoff/mismatch/mismatch.toml
+mismatch: netlists
+	status=0; \
+	signoff sim $(MISMATCH) trim --corner tt,ss_cold,ss_hot,ff_hot --samples 10 -j 2 --out build/signoff/mismatch/trim || status=1; \
+	signoff sim $(MISMATCH) ota1_gain --corner ss_hot,ff_hot --samples 10 -j 2 --out build/signoff/mismatch/ota1_gain || status=1; \
+	exit $$status
 
 # DATASHEET PLOTS
 # Drawn from the logs of the last `make signoff` (build/signoff/sucdelta), so run that first.

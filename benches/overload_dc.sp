@@ -1,0 +1,75 @@
+whole modulator on transistors, DC input at the edge of the stable range (0.8 of full scale, -2 dBFS)
+
+.param tcycle=195.3125n
+.param tstart=1n
+.param tramp=1u
+* released in phase 1 of cycle 73, as in convert
+.param trelease={tstart+73*tcycle+20n}
+.param dc_input=0.8
+
+* SUPPLIES AND REFERENCES
+vdd vddsrc 0 pwl(0 0 {tramp} {vdd})
+rdd vddsrc vdd 1
+vrp vrpsrc 0 pwl(0 0 {tramp} {vrefp})
+rrp vrpsrc vrefp 10
+vrn vrnsrc 0 pwl(0 0 {tramp} {vrefn})
+rrn vrnsrc vrefn 10
+
+* TRIM AT CODE 8
+vtrim3 trim3src 0 pwl(0 0 {tramp} {vdd})
+rt3 trim3src trim3 1k
+rt0 0 trim0 1k
+rt1 0 trim1 1k
+rt2 0 trim2 1k
+
+* CLOCK, RESET AND INPUT
+vclk clksrc 0 pulse(0 {vdd} {tstart} 0.2n 0.2n {tcycle/2-0.2n} {tcycle})
+rclk clksrc clk 100
+vrst rstsrc 0 pwl(0 0 {tramp} {vdd} {trelease} {vdd} {trelease+0.5n} 0)
+rrst rstsrc rst 100
+vinp vinpsrc 0 {vcm+dc_input*(vrefp-vrefn)/2}
+vinn vinnsrc 0 {vcm-dc_input*(vrefp-vrefn)/2}
+rinp vinpsrc vinp 100
+rinn vinnsrc vinn 100
+
+xdut vdd 0 clk rst vinp vinn vrefp vrefn trim0 trim1 trim2 trim3 dout sucdelta
+.include ../spice/sucdelta.spice
+.include ../spice/integ2.spice
+cout dout 0 100f
+
+.csparam vsupply={vdd}
+.csparam dc_input={dc_input}
+
+.option klu
+
+.control
+let tcycle = 195.3125n
+let tstart = 1n
+let first = 73
+let cycles = 256
+save v(dout) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
+tran 5n 64.5u
+
+* RECORD
+* The same record as the overload bench, with one input throughout.
+let out1 = v(xdut.out1p) - v(xdut.out1n)
+let out2 = v(xdut.out2p) - v(xdut.out2n)
+echo record $&cycles
+let index = 0
+while index lt cycles
+  let held = tstart + (first + index + 1) * tcycle - 1n
+  let middle = tstart + (first + index) * tcycle + tcycle / 2
+  meas tran out1_end find out1 at=$&held
+  meas tran out2_end find out2 at=$&held
+  meas tran dout_mid find v(dout) at=$&middle
+  if dout_mid gt vsupply / 2
+    let bit = 1
+  else
+    let bit = 0
+  end
+  echo cycle $&index $&dc_input $&out1_end $&out2_end $&bit
+  let index = index + 1
+end
+shell tclsh $ROOT/scripts/cpu_time.tcl
+.endc
+.end
