@@ -20,6 +20,23 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@test -s $@
 
+# LAYOUT
+# Magic exits 0 when its script stops on an error, so each output is removed first and
+# must be there again afterwards.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout layout-plot
+layout: build/layout/integ1.gds
+
+build/layout/integ1.gds: layout/integ1.tcl
+	@rm -f $@
+	$(MAGIC) $< < /dev/null
+	@test -s $@
+
+layout-plot: build/layout/integ1.gds
+	@rm -f doc/plots/integ1_layout.png
+	$(MAGIC) layout/plot.tcl < /dev/null
+	@test -s doc/plots/integ1_layout.png
+
 # TESTS
 test:
 	tclsh tests/all.tcl
