@@ -61,8 +61,8 @@ Findings of the plan review
    * - R5: no stable range or overload recovery was named
      - serious
      - stable range of -2 dBFS, clipping integrators, recovery within 100 cycles, OVL after 32 equal bits
-     - not built yet: the overload case belongs to the model and to a recorded transistor run, and OVL to
-       the control logic (both on the pending list)
+     - ``make overload`` on transistors at tt and ss_cold, recorded below. The model's overload case and OVL
+       come with the model and the control logic (pending)
    * - R6: the SC CMFB has no DC operating point, so .op, .ac and .noise on an integrator measure nothing real
      - serious
      - gain and settling in transient; loop and noise benches with a bench-only DC path, checked against
@@ -75,12 +75,13 @@ Findings of the plan review
      - ``tests/settle.test`` (single pole 69.08 ns, doublet, stuck output and half step)
    * - B1: NMOS folding sinks of 1 um length put about 36 uV of flicker noise in band
      - serious
-     - long folding sinks (L 8 um) at low gm, PMOS sources at L 2 um, noise budget by device group
+     - long folding sinks at low gm, long PMOS sources, a noise budget by device group. The third OTA cut
+       (sources 146/6, VCMB sink halves 128/12, input pair 160/0.5) gives 8.4 uV at ss_hot
      - ``make noise``, recorded below
    * - B2: thin noise margin at ff_hot from low capacitors
      - minor
-     - Cs1 may grow to 1.25 pF with the tail scaled
-     - the ``sndr`` row at ff_hot, once the model exists (pending)
+     - Cs1 stays at 1 pF. The OTA's share was lowered instead, to 8.1 uV at ff_hot against its 10 uV budget
+     - ``make noise`` at ff_hot, recorded below; the ``sndr`` row at ff_hot once the model exists (pending)
    * - B3: CI time near 26 minutes with no slack
      - serious
      - short benches, faults on short benches, and each bench prints its CPU time
@@ -104,6 +105,45 @@ Cases of the second reading
        the lowest incremental gain inside +-0.85 V as the figure. The curve is printed for the model. The first
        OTA gave 47 dB at tt by this measure, so its devices were widened for the swing (``doc/notes/ota.md``)
      - ``ota1_gain``; the model's use of the curve is pending with the model
+
+Review of the plan for the layout, the model and the logic
+-----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - D1: once integ1 has its layout key, ``convert`` reads OTA1's tail through @m probes that extraction
+       renumbers, so the run is voided at every corner
+     - serious
+     - ``convert`` reads a bench replica of one tail finger, gated by IBP1 and fed through a replica input
+       device gated by VCMI, and no device inside integ1. The summing nodes that ``ota1_gain`` probes are
+       labelled in the layout's top cell
+     - ``convert_tt`` and ``convert`` on the extracted core
+   * - D2: a DOUT register on the falling edge of CLK meets ``convert``'s reading instant at T/2
+     - serious
+     - each bit read by a measure at an exact time late in the cycle, counted from the first registered bit
+     - comes with the control logic (pending)
+   * - D3: standard-cell logic in every long run can put CI over its time
+     - serious
+     - a 20-cycle top-level run with the routed netlist is timed first, and the long runs hold the RTL through
+       d_cosim if the cost is high
+     - comes with the control logic (pending)
+   * - D4: OVL after 32 equal bits seldom fires at +0.9 FS
+     - serious
+     - OVL is not judged at +0.9 FS. The logic bench drives runs of 31, 32, 33 and 64 equal bits and the
+       model's +1.0 FS case
+     - comes with the control logic (pending). ``make overload`` showed a run of 34 at tt, see below
+   * - D5: the noise fix could not reach its flicker share
+     - serious
+     - the 4 uV flicker share is an aim. The 10 uV total came from longer PMOS sources, a larger VCMB half of
+       each sink and a wider input pair, with Cs1 at 1 pF
+     - ``make noise`` (8.4 uV at ss_hot, 8.1 uV at ff_hot, flicker 7.2 uV); ``integ1_settle`` on the
+       extracted core
 
 Found while building
 --------------------
@@ -138,15 +178,62 @@ Found while building
      - serious
      - half of each sink on VCMB and half on CMC, refresh halves of 100 fF
      - ``ota1_loop`` (common-mode margin and output common mode) and ``ota1_gain`` (``out_cm``)
-   * - OTA1's in-band noise (.noise estimate) is 11.2 uV at ss_hot against 10 uV, nearly all flicker
+   * - OTA1's in-band noise (.noise estimate) was 11.2 uV at ss_hot against 10 uV, nearly all flicker
      - serious
-     - open: larger gate areas, then chopping. It is judged with the SNDR row once the model exists
+     - sources 146/6, VCMB sink halves 128/12 and input pair 160/0.5, so the estimate is 8.4 uV at ss_hot
+       and 8.1 uV at ff_hot. The CMC halves stay at 70/8 to keep the CMFB's load
      - ``make noise``, recorded below
+   * - The noise bench's sinks group held only the VCMB halves, so the CMC halves (3.65 uV each at ss_hot)
+       showed up as 5.2 uV of bias and the input pair looked like the largest group
+     - minor
+     - all four sink devices in the sinks group, and the bias figure is what remains (0.2 uV)
+     - ``make noise``
+   * - With four times the gate area on VCMB, its replica (2.5 uA) slewed at 0.07 V/us from zero, and 8 us
+       after start-up the output common mode in ``ota1_loop``'s transient fell to 0.25 V with phase 2 held
+     - serious
+     - VCMB replica at 5 uA (about 4.5 uW), VCMB sink halves at 128/12 rather than 140/16. VCMB settles by 6 us
+     - ``ota1_loop`` (``ocm_v`` 0.87 to 0.92 V at every corner)
+   * - At the same W/L, the 120/6 sources carried 18% less than the 40/2 IBP diode and the 105/12 sink halves
+       18% less than the 70/8 halves, so the branch currents left their design
+     - minor
+     - sources widened to 146 um and VCMB halves to 128 um from operating-point runs, within 1 to 4% of design
+       at tt, ss_hot and ff_hot
+     - operating-point runs at three corners, ``doc/notes/ota.md``
+   * - ``ota1_gain`` took the lowest gain over step centres inside +-0.85 V, which land near -0.82 and
+       +0.78 V, so it missed the fall of gain at the swing ends. At the hot crossing at 1.7 V it read 55.0 dB
+       where ``ota1_loop``'s DC sweep read 53.5 dB at +-0.85 V
+     - serious
+     - ``scripts/swing_gain.tcl`` interpolates the gain at +-0.85 V between the steps on either side of each
+       end, and the walk goes one step further down. The two benches now agree within 0.1 dB
+     - ``tests/swing.test``; ``ota1_gain`` against ``gain_min_db`` of ``ota1_loop``
+   * - With the true end-of-swing gain, the cascodes left saturation first at +-0.85 V while the sinks and
+       sources kept 0.12 to 0.16 V of headroom
+     - serious
+     - cascodes widened (PMOS 120, NMOS 60), the triode replicas in bias widened (PMOS 3.0 um, NMOS 2.0 um)
+       to hand the headroom to the cascodes. The swing gain is 57.1 dB or more at every corner and 56.4 dB or
+       more at the crossings, on the schematic
+     - ``ota1_gain``, ``make crossings``
+   * - The DC sweep in ``ota1_loop`` gave a garbled gain curve at ss_hot, because the gain is a ratio of
+       microvolt steps at the gates and the default tolerances let each point converge to about 0.4 mV
+     - minor
+     - the sweep runs at reltol 1e-6 and vntol 1 nV
+     - ``ota1_loop`` and ``ota2_loop`` at ss_hot
+   * - Each Cs unit had its switched node on the MIM's capm plate and the summing-node side on met3, the
+       reverse of bottom-plate practice, so the met3 plate's substrate capacitance sat on the summing node
+     - minor
+     - pins swapped in integ1 and integ2 and in the benches' next-stage loads. The schematic simulates the same,
+       because the kit's model has no plate parasitic, so this shows only in the extracted core
+     - the integ1 layout and its extraction
+   * - In the +0.9 FS overload run the longest run of equal bits was 34 at tt (27 at ss_cold), against the 20
+       to 31 that the plan expects, so OVL (32 equal bits) can rise at +0.9 FS
+     - minor
+     - none in the circuit. The control logic's bench must not take OVL low at +0.9 FS as a pass condition
+     - ``make overload``; the control logic's bench (pending)
 
 Recorded runs
 -------------
 
-Both runs are outside CI and were made with ``signoff sim`` on the schematics of this revision.
+These runs are outside CI. Each was made with ``signoff sim`` on the schematics. The switch run is of the first circuit, whose switches have not changed since. The others are of this revision.
 
 ``make switches`` (bottom-plate transmission gate, nfet_01v8_lvt 16 um and pfet_01v8_lvt 32 um, L 0.35 um):
 
@@ -173,7 +260,7 @@ Both runs are outside CI and were made with ``signoff sim`` on the schematics of
      - -0.8 uV
 
 ``make noise`` (.noise estimate of OTA1 in its integrating-phase configuration, input-referred, 20 Hz to
-20 kHz, with the bench-only DC paths of ``ota1_noise``):
+20 kHz, with the bench-only DC paths of ``ota1_noise``). The sinks group holds all four sink devices:
 
 .. list-table::
    :header-rows: 1
@@ -187,32 +274,30 @@ Both runs are outside CI and were made with ``signoff sim`` on the schematics of
      - NMOS cascodes
      - Bias
    * - ss_hot
-     - 11.2 uV
-     - 9.2 uV
-     - 6.6 uV
-     - 5.3 uV
-     - 4.8 uV
-     - 1.8 uV
-     - 5.2 uV
-   * - ff_hot
-     - 11.0 uV
-     - 9.1 uV
-     - 6.3 uV
-     - 5.1 uV
+     - 8.4 uV
+     - 7.2 uV
      - 4.9 uV
-     - 2.0 uV
-     - 5.1 uV
+     - 6.2 uV
+     - 2.3 uV
+     - 1.5 uV
+     - 0.2 uV
+   * - ff_hot
+     - 8.1 uV
+     - 7.2 uV
+     - 4.9 uV
+     - 5.9 uV
+     - 2.2 uV
+     - 1.7 uV
+     - 0.2 uV
 
-The estimate is above the 10 uV that the noise budget allows OTA1, and flicker is well above its 4 uV. The budget
-then comes to about 19 uV in all (with 12.4 uV of kT/C and 9 uV of quantization noise), or about 79 dB against
-a -6 dBFS tone, which leaves little margin on the 78 dB row. The SNDR row is judged by the model, which is not
-built yet, so this stands as an open finding: the next steps are larger gate areas in the input pair and
-sinks, then the chopping mode.
+The second circuit gave 11.2 uV at ss_hot (sinks 7.4 uV with both halves, input pair 6.6 uV, sources
+4.8 uV). With 8.4 uV, 12.4 uV of kT/C and 9 uV of quantization noise, the budget comes to about 17.5 uV, or
+about 80.1 dB against a -6 dBFS tone. The SNDR row is judged by the model, which is not built yet.
 
 ``make crossings`` runs the shortest bench of each block at corners outside the locked set (the slow and cold
 crossing is the locked ss_cold corner, which CI runs). The corners are in ``signoff/crossings/crossings.toml``.
 The comparator ran without mismatch there, and decided on every cycle. ``ota1_gain`` was run at the same
-corners by hand.
+corners in the same configuration.
 
 .. list-table::
    :header-rows: 1
@@ -234,22 +319,94 @@ corners by hand.
      - 76.9 deg
      - 67.9 deg
    * - OTA1 phase margins, differential and common mode
-     - 82.4 and 92.2 deg
-     - 83.6 and 92.1 deg
-     - 80.7 and 91.2 deg
+     - 75.2 and 93.2 deg
+     - 76.4 and 93.1 deg
+     - 73.3 and 92.1 deg
    * - OTA2 phase margins, differential and common mode
-     - 82.3 and 85.6 deg
-     - 82.9 and 85.8 deg
-     - 80.9 and 84.1 deg
+     - 81.2 and 85.5 deg
+     - 81.6 and 85.6 deg
+     - 80.3 and 83.9 deg
    * - Trimmed tail error (code)
-     - 1.19% (5)
-     - 0.80% (4)
-     - 1.29% (11)
+     - 1.13% (5)
+     - 0.82% (4)
+     - 1.26% (11)
    * - OTA1 gain over +-0.85 V (``ota1_gain``)
-     - 54.8 dB
-     - 55.0 dB
-     - 59.4 dB
+     - 56.4 dB
+     - 57.5 dB
+     - 59.2 dB
+   * - OTA1 lowest DC-sweep gain over +-0.85 V (``ota1_loop``)
+     - 56.6 dB
+     - 57.4 dB
+     - 59.2 dB
 
-Every block works at these crossings and every row holds there, but the swing gain keeps less than 1 dB of
-margin at both hot crossings at 1.7 V. The DC sweep inside ``ota1_loop``, which holds the summing nodes with
-its bench-only paths, reads 53.9 dB and 53.5 dB there, a little lower than the row's own bench.
+Every block works at these crossings and every row holds there. The swing gain keeps at least 2.4 dB over
+the 54 dB row on the schematic, and the two gain measurements agree within 0.2 dB.
+
+``make mismatch`` runs the trim at every locked corner and ``ota1_gain`` at ss_hot and ff_hot, each with 10
+fixed-seed mismatch samples (seeds 1 to 10), in ``signoff/mismatch/mismatch.toml``. A step is the tail
+current's change between neighbouring codes divided by the sweep's average step. We take "no gap wider than
+one step" to mean that every step lies between 0 and 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes chosen
+     - Worst trimmed error
+     - Smallest step
+     - Largest step
+   * - tt
+     - 7 and 8
+     - 1.16%
+     - 0.89
+     - 1.10
+   * - ss_cold
+     - 10 and 11
+     - 1.26%
+     - 0.89
+     - 1.10
+   * - ss_hot
+     - 11 and 12
+     - 1.09%
+     - 0.91
+     - 1.11
+   * - ff_hot
+     - 4 and 5
+     - 1.84%
+     - 0.90
+     - 1.09
+
+The widest and narrowest steps fall on the carry from code 7 to 8. Every sample read 0.7 to 1.5% more tail
+current at a given code than the run without mismatch, at every corner, and we have not found why. The
+swing gain under mismatch is 57.7 dB at worst at ss_hot and 56.5 dB at ff_hot (both at -0.85 V), against
+58.2 and 57.1 dB without it. The output common mode spreads from 0.857 to 0.876 V (sigma 5.6 mV). Every
+sample meets its row. The gain deck holds the trim at code 8 in every sample.
+
+``make overload`` runs the whole modulator on transistors from the state that ``convert`` uses: +0.9 of full
+scale for 64 cycles after release, then +0.5 of full scale, and in a second bench +0.8 of full scale (-2
+dBFS) as a DC input. Recovery is the number of cycles after the return until both integrators, read 1 ns
+before each rising clock edge, stay inside +-0.85 V differential for the rest of the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Recovery (limit 100 cycles)
+     - Mean of the last 128 cycles (0.5 +- 0.03)
+     - Mean at -2 dBFS (0.8 +- 0.03)
+     - Largest second-integrator swing at +0.9 FS
+   * - tt
+     - 3 cycles
+     - 0.5000
+     - 0.7891
+     - 1.67 V
+   * - ss_cold
+     - 2 cycles
+     - 0.5000
+     - 0.7891
+     - 1.34 V
+
+At +0.9 FS the loop does not oscillate. It runs in long runs of ones while the second integrator swings
+slowly and widely, clipped at tt. The first integrator stays inside the window but for three cycles just
+after release at tt. The path depends on the first decision after release. A trial with the return after 20
+cycles, at the second integrator's peak, recovered in 5 cycles at tt and 4 at ss_cold.
