@@ -42,10 +42,10 @@ test:
 	tclsh tests/all.tcl
 
 # DESIGN RUNS
-convert: netlists
+convert: netlists layout
 	$(SIM) convert --corner $(CORNER) -j 1
 
-trim: netlists
+trim: netlists layout
 	$(SIM) trim --corner $(CORNER) -j 1
 
 switches: netlists
@@ -54,11 +54,11 @@ switches: netlists
 noise: netlists
 	$(SIM) ota1_noise --corner ss_hot,ff_hot -j 2
 
-overload: netlists
+overload: netlists layout
 	$(SIM) overload overload_dc --corner tt,ss_cold -j 2
 
 # SIGN-OFF
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG) -j $(JOBS)
 
 clean:
@@ -73,7 +73,7 @@ crossings: netlists
 # MISMATCH OF THE TRIM AND THE SWING GAIN
 # The second run goes ahead when the first misses a row, so that the record always holds both.
 MISMATCH := signoff/mismatch/mismatch.toml
-mismatch: netlists
+mismatch: netlists layout
 	status=0; \
 	signoff sim $(MISMATCH) trim --corner tt,ss_cold,ss_hot,ff_hot --samples 10 -j 2 --out build/signoff/mismatch/trim || status=1; \
 	signoff sim $(MISMATCH) ota1_gain --corner ss_hot,ff_hot --samples 10 -j 2 --out build/signoff/mismatch/ota1_gain || status=1; \
