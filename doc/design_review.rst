@@ -224,6 +224,13 @@ Found while building
      - pins swapped in integ1 and integ2 and in the benches' next-stage loads. The schematic simulates the same,
        because the kit's model has no plate parasitic, so this shows only in the extracted core
      - the integ1 layout and its extraction
+   * - On the extracted core at tt, ``integ1_settle`` refused a step of 0.4946 V, 1.1% short of 0.5 V. Its
+       held level was read 2 ns before phase 2 rose, inside the feedthrough of phase 1's fall, which the drawn
+       core couples into the output within those 2 ns
+     - serious
+     - the held level is read 5 ns before the edge, ahead of phase 1's fall (the gap is 1.7 to 3.1 ns). The
+       step is then 0.5012 V at tt and the settling time 62.3 ns
+     - ``integ1_settle`` on the extracted core
    * - In the +0.9 FS overload run the longest run of equal bits was 34 at tt (27 at ss_cold), against the 20
        to 31 that the plan expects, so OVL (32 equal bits) can rise at +0.9 FS
      - minor

@@ -19,8 +19,9 @@ proc settle::bench {folder} {
     # START AT THE 50% RISE OF PHASE 2 AT THE CORE
     set start [settle::rising $times $phase2 [expr {$::env(SIGNOFF_VDD) / 2.0}] [expr {$step_start + 50e-9}]]
 
-    # The held level is read 2 ns before the phase edge, ahead of its feedthrough.
-    set held [expr {$start - 2e-9}]
+    # The held level is read 5 ns before the phase edge, ahead of phase 1's fall. The drawn core couples that
+    # fall into the output up to 2 ns before phase 2 rises, and the gap between the phases is 1.7 to 3.1 ns.
+    set held [expr {$start - 5e-9}]
     set seconds [settle::measure $times $vout $start $expected $held]
     set step [expr {[lindex $vout end] - [settle::at $times $vout $held]}]
     return [list $code $seconds $step]
