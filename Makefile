@@ -57,6 +57,13 @@ noise: netlists
 overload: netlists layout
 	$(SIM) overload overload_dc --corner tt,ss_cold -j 2
 
+# CONTROL LOGIC
+# The stock flow on rtl/ctrl.sv, and the routed gates as a SPICE subcircuit for the transistor top.
+.PHONY: ctrl
+ctrl:
+	tclsh scripts/ctrl_flow.tcl build/ctrl
+	tclsh scripts/ctrl_netlist.tcl build/ctrl/results/6_final.v build/ctrl/ctrl.spice
+
 # SIGN-OFF
 signoff: netlists layout
 	signoff run $(CONFIG) -j $(JOBS)

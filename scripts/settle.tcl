@@ -81,3 +81,55 @@ proc settle::rising {times values level after} {
     }
     error "settle: the trace never rises through $level after $after"
 }
+
+# LARGE-SIGNAL FIGURES OF A STEP
+# The model takes the settling of a step as a wrong-way kick, slewing, and a single pole. The time constant
+# is read from the tail, between the last exits from the 1% and the 0.1% bands.
+proc settle::time_constant {times values start expected {held ""}} {
+    set wide [settle::measure $times $values $start $expected $held 0.01]
+    set narrow [settle::measure $times $values $start $expected $held 0.001]
+    if {$narrow <= $wide} {
+        error "settle: the tail from the 1% to the 0.1% band takes no time"
+    }
+    return [expr {($narrow - $wide) / log(10.0)}]
+}
+
+# Steepest slope in the direction of the step, over a window, in V/s.
+proc settle::slew_rate {times values start expected {window 6e-9}} {
+    set sign [expr {$expected < 0 ? -1.0 : 1.0}]
+    set count [llength $times]
+    set steepest 0.0
+    set last 0
+    for {set index 0} {$index < $count} {incr index} {
+        set t0 [lindex $times $index]
+        if {$t0 < $start} {
+            continue
+        }
+        while {$last < $count - 1 && [lindex $times $last] < $t0 + $window} {
+            incr last
+        }
+        set t1 [lindex $times $last]
+        if {$t1 < $t0 + $window} {
+            break
+        }
+        set slope [expr {$sign * ([lindex $values $last] - [lindex $values $index]) / ($t1 - $t0)}]
+        set steepest [expr {max($steepest, $slope)}]
+    }
+    if {$steepest <= 0.0} {
+        error "settle: the trace never moves the way of the step"
+    }
+    return $steepest
+}
+
+# The farthest the trace moves the wrong way after the start, as a fraction of the step.
+proc settle::kick {times values start expected held} {
+    set initial [settle::at $times $values $held]
+    set sign [expr {$expected < 0 ? -1.0 : 1.0}]
+    set farthest 0.0
+    foreach time $times value $values {
+        if {$time >= $start} {
+            set farthest [expr {max($farthest, $sign * ($initial - $value))}]
+        }
+    }
+    return [expr {$farthest / abs($expected)}]
+}

@@ -29,10 +29,11 @@ proc spice::run {folder name body_file values} {
     close $channel
 
     set log [file join $folder $name.log]
-    # ngspice writes its data files into the folder it runs in
+    # ngspice writes its data files into the folder it runs in. Its output is line-buffered, because a
+    # block-buffered log can split a line that a shell command of the deck prints into the middle of another.
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b $deck >& $log} message]
+    set status [catch {exec stdbuf -oL -eL ngspice -b $deck >& $log} message]
     cd $here
     set channel [open $log]
     set text [read $channel]

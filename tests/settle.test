@@ -80,4 +80,42 @@ test settle-falling-only {a trace that only falls after the given time fails} -b
     settle::rising {0 1e-9 2e-9 3e-9} {0 1.8 1.8 0} 0.9 1.5e-9
 } -returnCodes error -match glob -result {*never rises through 0.9*}
 
+# KICK, SLEW AND TAIL
+# A ramp of 20 V/us to 0.4 V at 20 ns joins a pole of 5 ns with the same slope.
+set slewed {@s < 20e-9 ? 0.02e9 * @s : 0.5 - 0.1 * exp(-(@s - 20e-9) / 5e-9)}
+
+test settle-tau {the tail of the slewed step gives tau 5 ns} -body {
+    lassign [step_trace $slewed] times values
+    format %.2f [expr {1e9 * [settle::time_constant $times $values 10e-9 0.5]}]
+} -result 5.00
+
+test settle-tau-single-pole {a single pole of 10 ns gives 10 ns} -body {
+    lassign [step_trace {0.5 * (1 - exp(-@s / 10e-9))}] times values
+    format %.2f [expr {1e9 * [settle::time_constant $times $values 10e-9 0.5]}]
+} -result 10.00
+
+test settle-slew {the ramp gives 20 V/us} -body {
+    lassign [step_trace $slewed] times values
+    format %.2f [expr {1e-6 * [settle::slew_rate $times $values 10e-9 0.5]}]
+} -result 20.00
+
+test settle-slew-falling {the falling step gives the same slew rate and tau} -body {
+    lassign [step_trace "-1 * ($slewed)"] times values
+    list [format %.2f [expr {1e-6 * [settle::slew_rate $times $values 10e-9 -0.5]}]] \
+        [format %.2f [expr {1e9 * [settle::time_constant $times $values 10e-9 -0.5]}]]
+} -result {20.00 5.00}
+
+test settle-slew-wrong-way {a trace that only moves against the step fails} -body {
+    lassign [step_trace {-0.5 * (1 - exp(-@s / 10e-9))}] times values
+    settle::slew_rate $times $values 10e-9 0.5
+} -returnCodes error -match glob -result {*never moves the way of the step*}
+
+test settle-kick {a dip of 0.2 V before a 0.5 V step is a kick of 0.4, in both directions} -body {
+    lassign [step_trace {@s > 0 && @s < 3e-9 ? -0.2 : (@s >= 3e-9 ? 0.5 : 0.0)}] times values
+    lassign [step_trace {@s > 0 && @s < 3e-9 ? 0.2 : (@s >= 3e-9 ? -0.5 : 0.0)}] times falling
+    list [format %.3f [settle::kick $times $values 10e-9 0.5 9e-9]] \
+        [format %.3f [settle::kick $times $falling 10e-9 -0.5 9e-9]] \
+        [format %.3f [settle::kick $times $values 10e-9 -0.5 9e-9]]
+} -result {0.400 0.400 1.000}
+
 cleanupTests

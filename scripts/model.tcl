@@ -1,0 +1,232 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here trim_bench.tcl]
+source [file join $here settle.tcl]
+source [file join $here waveform.tcl]
+source [file join $here swing_gain.tcl]
+source [file join $here margin.tcl]
+source [file join $here spectrum.tcl]
+
+namespace eval model {
+    variable boltzmann 1.380649e-23
+    variable osr 128
+    variable step_start 7.8135e-6           ;# cycle 40 of the settling step, when +FS is sampled
+    variable step_expected 0.5
+    variable phase 93e-9                    ;# phase 2 from its 50% rise to phase 1's fall
+}
+
+# CAPACITORS OF THE NETLIST
+# Sampling and integrating units of one integrator's subcircuit, by the nets of their plates, as
+# {sampling integrating width length}, the first two as units a side. The common-mode feedback's units
+# and the dummies join other nets and are not counted.
+proc model::capacitors {path subckt} {
+    if {![file readable $path]} {
+        error "model: no netlist $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set text [string map [list "\n+" " "] $text]
+
+    set inside 0
+    set sampling {p 0 n 0}
+    set integrating {p 0 n 0}
+    set sizes {}
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq [string tolower $subckt]}]
+            continue
+        }
+        if {!$inside || [string index [lindex $words 0] 0] ne "x" || [lindex $words 3] ne "sky130_fd_pr__cap_mim_m3_1"} {
+            continue
+        }
+        set plates [lsort [lrange $words 1 2]]
+        set width ""
+        set length ""
+        foreach word [lrange $words 4 end] {
+            regexp {^w=(.+)$} $word -> width
+            regexp {^l=(.+)$} $word -> length
+        }
+        switch -- $plates {
+            {outp sump} { dict incr integrating p }
+            {outn sumn} { dict incr integrating n }
+            {botp topp} { dict incr sampling p }
+            {botn topn} { dict incr sampling n }
+            default { continue }
+        }
+        dict set sizes [list $width $length] 1
+    }
+    if {[dict size $sizes] != 1} {
+        error "model: $subckt holds [dict size $sizes] unit sizes, not one"
+    }
+    foreach side {p n} {
+        if {[dict get $sampling $side] == 0 || [dict get $integrating $side] == 0} {
+            error "model: $subckt has no sampling or no integrating unit on side $side"
+        }
+    }
+    lassign [lindex [dict keys $sizes] 0] width length
+    if {![string is double -strict $width] || ![string is double -strict $length]} {
+        error "model: $subckt has units of size '$width' by '$length'"
+    }
+    return [list $sampling $integrating $width $length]
+}
+
+# BLOCK SIMULATIONS
+# Runs a plain deck of benches/ as a body, without its title line.
+proc model::deck {folder name values} {
+    set channel [open [file join $spice::root benches $name.sp]]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set body [file join $folder $name.body]
+    set channel [open $body w]
+    puts $channel [join [lrange $lines 1 end] "\n"]
+    close $channel
+    return [spice::run $folder $name $body $values]
+}
+
+# The settling step of the first integrator at a trim code: {tau slew kick settle}.
+proc model::step {folder code} {
+    variable step_start
+    variable step_expected
+    spice::run $folder settle_step [file join $spice::root benches settle_step.sp] [trim::bits $code]
+    lassign [waveform::read [file join $folder step.txt] {time vout phase2}] times vout phase2
+    set start [settle::rising $times $phase2 [expr {$::env(SIGNOFF_VDD) / 2.0}] [expr {$step_start + 50e-9}]]
+    set held [expr {$start - 5e-9}]
+    return [list \
+        [settle::time_constant $times $vout $start $step_expected $held] \
+        [settle::slew_rate $times $vout $start $step_expected] \
+        [settle::kick $times $vout $start $step_expected $held] \
+        [settle::measure $times $vout $start $step_expected $held]]
+}
+
+# Every parameter of the model at this corner, as a dict, with the first OTA's curve under curve1.
+proc model::parameters {folder code} {
+    variable boltzmann
+    variable osr
+    variable phase
+
+    # OTA1 GAIN OVER THE SWING
+    set levels [swing::read_levels [model::deck $folder ota1_gain {}]]
+    set curve {}
+    foreach level [lsort -real -index 0 $levels] {
+        lassign $level out x
+        if {[llength $curve] == 0 || $out > [lindex $curve end 0]} {
+            lappend curve [list $out $x]
+        }
+    }
+    dict set parameters curve1 $curve
+
+    # FIRST INTEGRATOR STEP
+    lassign [model::step $folder $code] tau slew kick settle
+    dict set parameters tau1 $tau
+    dict set parameters slew1 $slew
+    dict set parameters kick1 $kick
+    dict set parameters settle_ns [expr {$settle * 1e9}]
+
+    # OTA2 IN ITS INTEGRATING PHASE
+    # OTA2 is OTA1's schematic at a quarter of the currents and widths, driving a quarter of the capacitance,
+    # so its slew rate and kick are taken as OTA1's. Its time constant is that of its own loop's crossover.
+    set text [model::deck $folder ota2_loop {}]
+    lassign [waveform::read [file join $folder dloop.txt] {frequency loop_re loop_im}] frequencies real imaginary
+    lassign [margin::measure $frequencies $real $imaginary] -> unity
+    dict set parameters gain_db2 [spice::value $text gain_min_db]
+    dict set parameters tau2 [expr {1.0 / (2 * acos(-1) * $unity)}]
+    dict set parameters slew2 $slew
+    dict set parameters kick2 $kick
+
+    # COMPARATOR
+    set text [model::deck $folder cmp {}]
+    set offset [expr {[spice::value $text offset_mv] * 1e-3}]
+    set hysteresis [expr {[spice::value $text hysteresis_mv] * 1e-3}]
+    dict set parameters trip_up [expr {$offset + $hysteresis / 2}]
+    dict set parameters trip_down [expr {$offset - $hysteresis / 2}]
+
+    # NOISE
+    # kT/C of both phases, 4kT/Cs a sample for the differential branch, and OTA1's in-band .noise estimate
+    # raised to a sample by the square root of the oversampling ratio.
+    set text [model::deck $folder ota1_noise {}]
+    set ota_noise [expr {[spice::value $text noise_uv] * 1e-6}]
+    set kelvin [expr {$::env(SIGNOFF_TEMP) + 273.15}]
+    set sizes {}
+    foreach {name path} [list integ1 $::env(SIGNOFF_NETLIST) integ2 [file join $spice::root spice integ2.spice]] {
+        lassign [model::capacitors $path $name] sampling integrating width length
+        set text [spice::run $folder mim_$name [file join $spice::root benches mim_unit.sp] [list width $width length $length]]
+        set unit [spice::value $text unit_f]
+        set cs [expr {$unit * ([dict get $sampling p] + [dict get $sampling n]) / 2.0}]
+        set ci [expr {$unit * ([dict get $integrating p] + [dict get $integrating n]) / 2.0}]
+        dict set sizes $name [list $cs $ci]
+    }
+    lassign [dict get $sizes integ1] cs1 ci1
+    lassign [dict get $sizes integ2] cs2 ci2
+    dict set parameters cs1 $cs1
+    dict set parameters gain1 [expr {$cs1 / $ci1}]
+    dict set parameters gain2 [expr {$cs2 / $ci2}]
+    dict set parameters ota_noise $ota_noise
+    dict set parameters noise1 [expr {hypot(sqrt(4 * $boltzmann * $kelvin / $cs1), [model::sample_rms $ota_noise])}]
+    dict set parameters noise2 [expr {sqrt(4 * $boltzmann * $kelvin / $cs2)}]
+
+    dict set parameters vref [expr {$::env(SIGNOFF_VREFP) - $::env(SIGNOFF_VREFN)}]
+    dict set parameters phase $phase
+    return $parameters
+}
+
+# The rms a sample of a white noise whose in-band rms is given.
+proc model::sample_rms {in_band} {
+    variable osr
+    return [expr {$in_band * sqrt($osr)}]
+}
+
+# MODEL RUNS
+proc model::write_parameters {path parameters seed} {
+    set channel [open $path w]
+    puts $channel "# model parameters, written by scripts/model.tcl"
+    dict for {name value} $parameters {
+        switch -- $name {
+            curve1 {
+                foreach point $value {
+                    puts $channel "curve1 [lindex $point 0] [lindex $point 1]"
+                }
+            }
+            settle_ns - ota_noise - cs1 { }
+            default { puts $channel "$name $value" }
+        }
+    }
+    puts $channel "seed $seed"
+    close $channel
+}
+
+proc model::build {folder} {
+    set sources [lsort [glob [file join $spice::root model *.sv]]]
+    set status [catch {exec verilator --binary --timing -O2 -Wno-fatal --top-module model_top \
+        --Mdir [file join $folder model_obj] -j 1 {*}$sources >& [file join $folder verilator.log]}]
+    set binary [file join $folder model_obj Vmodel_top]
+    if {$status || ![file executable $binary]} {
+        error "model: Verilator failed; see [file join $folder verilator.log]"
+    }
+    return $binary
+}
+
+# Runs the model on a list of inputs, one a cycle, and returns the record's path.
+proc model::run {binary folder name parameters seed inputs} {
+    set parameter_file [file join $folder $name.parameters]
+    model::write_parameters $parameter_file $parameters $seed
+    set input_file [file join $folder $name.input]
+    set channel [open $input_file w]
+    puts $channel [join $inputs "\n"]
+    close $channel
+    set record [file join $folder $name.record]
+    if {[catch {exec $binary +model=$parameter_file +input=$input_file +record=$record >& [file join $folder $name.log]}]} {
+        error "model: the run $name failed; see [file join $folder $name.log]"
+    }
+    return $record
+}
+
+# A coherent sine of the given amplitude in a bin, one value a cycle.
+proc model::sine {samples bin amplitude} {
+    set inputs {}
+    set omega [expr {2 * acos(-1) * $bin / $samples}]
+    for {set index 0} {$index < $samples} {incr index} {
+        lappend inputs [format %.9e [expr {$amplitude * sin($omega * $index)}]]
+    }
+    return $inputs
+}
