@@ -42,7 +42,7 @@ test:
 	tclsh tests/all.tcl
 
 # DESIGN RUNS
-convert: netlists layout
+convert: netlists layout ctrl
 	$(SIM) convert --corner $(CORNER) -j 1
 
 trim: netlists layout
@@ -54,18 +54,21 @@ switches: netlists
 noise: netlists
 	$(SIM) ota1_noise --corner ss_hot,ff_hot -j 2
 
-overload: netlists layout
-	$(SIM) overload overload_dc --corner tt,ss_cold -j 2
+overload: netlists layout ctrl
+	$(SIM) overload overload_dc overload_model --corner tt,ss_cold -j 2
 
 # CONTROL LOGIC
-# The stock flow on rtl/ctrl.sv, and the routed gates as a SPICE subcircuit for the transistor top.
+# The stock flow on rtl/ctrl.sv, and the routed gates as a SPICE subcircuit, which every whole-modulator
+# run holds as transistors.
 .PHONY: ctrl
-ctrl:
+ctrl: build/ctrl/ctrl.spice
+
+build/ctrl/ctrl.spice: rtl/ctrl.sv flow/ctrl/config.mk flow/ctrl/constraint.sdc scripts/ctrl_flow.tcl scripts/ctrl_netlist.tcl
 	tclsh scripts/ctrl_flow.tcl build/ctrl
-	tclsh scripts/ctrl_netlist.tcl build/ctrl/results/6_final.v build/ctrl/ctrl.spice
+	tclsh scripts/ctrl_netlist.tcl build/ctrl/results/6_final.v $@
 
 # SIGN-OFF
-signoff: netlists layout
+signoff: netlists layout ctrl
 	signoff run $(CONFIG) -j $(JOBS)
 
 clean:
@@ -86,8 +89,17 @@ mismatch: netlists layout
 	signoff sim $(MISMATCH) ota1_gain --corner ss_hot,ff_hot --samples 10 -j 2 --out build/signoff/mismatch/ota1_gain || status=1; \
 	exit $$status
 
+# SNDR AGAINST INPUT LEVEL
+# ss_hot is the worst corner for noise, and ff_hot has the smallest capacitors.
+.PHONY: sweep
+SWEEP := build/signoff/sweep
+sweep: netlists layout
+	$(SIM) sndr_sweep --corner ss_hot,ff_hot -j 2 --out $(SWEEP)
+
 # DATASHEET PLOTS
-# Drawn from the logs of the last `make signoff` (build/signoff/sucdelta), so run that first.
+# Drawn from the logs of the last `make signoff` (build/signoff/sucdelta) and `make sweep`, so run those first.
+# The spectrum, settling and level plots are written with a palette, because the spectrum's 32k bins make
+# a full-colour PNG of about 70 kB.
 RUN := build/signoff/sucdelta
 plots:
 	@mkdir -p build/plots
@@ -95,3 +107,9 @@ plots:
 	tclsh scripts/plot.tcl trim $(RUN) build/plots/trim.mvg
 	magick -font DejaVu-Sans mvg:build/plots/ota1_gain.mvg doc/plots/ota1_gain.png
 	magick -font DejaVu-Sans mvg:build/plots/trim.mvg doc/plots/trim.png
+	tclsh scripts/plot.tcl spectrum $(RUN) build/plots/spectrum.mvg
+	tclsh scripts/plot.tcl settle $(RUN) build/plots/settle.mvg
+	tclsh scripts/plot.tcl level $(SWEEP) build/plots/sndr_level.mvg
+	magick -font DejaVu-Sans mvg:build/plots/spectrum.mvg -colors 64 PNG8:doc/plots/spectrum.png
+	magick -font DejaVu-Sans mvg:build/plots/settle.mvg -colors 64 PNG8:doc/plots/settle.png
+	magick -font DejaVu-Sans mvg:build/plots/sndr_level.mvg -colors 64 PNG8:doc/plots/sndr_level.png

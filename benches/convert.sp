@@ -3,8 +3,9 @@ whole modulator on transistors, DC input of a quarter of full scale
 .param tcycle=195.3125n
 .param tstart=1n
 .param tramp=1u
-* released in phase 1 of cycle 73, after the ramp, 10 us for the bias and 16 cycles for the CMFB
-.param trelease={tstart+73*tcycle+20n}
+* RST_N rises in phase 2 of cycle 71, so the synchronised reset falls just after the rising edge of cycle 73,
+* after the ramp, 10 us for the bias and 16 cycles for the CMFB
+.param trelease={tstart+71.5*tcycle}
 .param dc_input=0.25
 
 * SUPPLIES AND REFERENCES
@@ -25,17 +26,20 @@ rt2 0 trim2 1k
 * CLOCK, RESET AND INPUT
 vclk clksrc 0 pulse(0 {vdd} {tstart} 0.2n 0.2n {tcycle/2-0.2n} {tcycle})
 rclk clksrc clk 100
-vrst rstsrc 0 pwl(0 0 {tramp} {vdd} {trelease} {vdd} {trelease+0.5n} 0)
-rrst rstsrc rst 100
+vrst rstsrc 0 pwl(0 0 {trelease} 0 {trelease+0.5n} {vdd})
+rrst rstsrc rst_n 100
 vinp vinpsrc 0 {vcm+dc_input*(vrefp-vrefn)/2}
 vinn vinnsrc 0 {vcm-dc_input*(vrefp-vrefn)/2}
 rinp vinpsrc vinp 100
 rinn vinnsrc vinn 100
 
-xdut vdd 0 clk rst vinp vinn vrefp vrefn trim0 trim1 trim2 trim3 dout sucdelta
-.include ../spice/sucdelta.spice
-.include ../spice/integ2.spice
+xdut vdd 0 clk rst_n vinp vinn vrefp vrefn trim0 trim1 trim2 trim3 dout ovl sucdelta
+.include $ROOT/spice/sucdelta.spice
+.include $ROOT/spice/integ2.spice
+.include $ROOT/build/ctrl/ctrl.spice
 cout dout 0 100f
+covl ovl 0 100f
+.csparam vsupply={vdd}
 
 * TAIL REPLICA
 * A copy of one of the four fingers of OTA1's tail, gated by IBP1, feeds an input device gated by VCMI, where
@@ -55,12 +59,12 @@ let tcycle = 195.3125n
 let tstart = 1n
 let first = 73
 let cycles = 256
-save v(dout) vrdrain#branch
+save v(dout) v(xdut.out1p) v(xdut.out1n) v(xdut.rst) vrdrain#branch
 tran 5n 66.5u
 
 * TAIL CURRENT AT RELEASE AGAINST ITS FINAL VALUE
 * The replica's current is averaged over whole clock cycles, which cancel the supply's switching ripple.
-let release = tstart + first * tcycle + 20n
+let release = tstart + first * tcycle
 let before = release - 2 * tcycle
 meas tran replica_release avg vrdrain#branch from=$&before to=$&release
 meas tran replica_final avg vrdrain#branch from=60u to=66u
@@ -70,16 +74,35 @@ let bias_ok = abs(replica_release / replica_final - 1) lt 0.05
 print replica_release_ua replica_final_ua bias_ok
 set settled = "$&bias_ok"
 
+* SYNCHRONISED RELEASE
+* The integrators' reset must still be high half a cycle before the rising edge of cycle 73 and low half a
+* cycle after it, or the bits below are counted from the wrong cycle.
+let before = tstart + (first - 0.5) * tcycle
+let after = tstart + (first + 0.5) * tcycle
+meas tran reset_before find v(xdut.rst) at=$&before
+meas tran reset_after find v(xdut.rst) at=$&after
+let release_ok = (reset_before gt vsupply / 2) and (reset_after lt vsupply / 2)
+print release_ok
+if release_ok eq 0
+  set settled = 0
+  echo the synchronised reset did not fall at the rising edge of cycle 73
+end
+
 * BITSTREAM MEAN
-* Each bit is read mid-cycle, at the clock's falling edge, when the comparator's latch holds it.
-* linearize makes a new plot, so the tail figures above are printed first.
-linearize v(dout)
-let grid = time[1] - time[0]
+* DOUT is registered on the falling edge of CLK, so each bit is read at 0.9 of its cycle, well clear of both
+* edges. The first is the bit of the synchronised release's rising edge, registered half a cycle later.
+* The first integrator's output is printed too, 1 ns before each rising edge, where phase 2 ends. The model
+* bench runs this deck and compares it with the model over the same cycles.
+let out1 = v(xdut.out1p) - v(xdut.out1n)
 let sum = 0
 let index = 0
 while index lt cycles
-  let sample = floor((tstart + (first + index) * tcycle + tcycle / 2) / grid + 0.5)
-  if v(dout)[sample] gt 0.9
+  let t = tstart + (first + index + 1) * tcycle - 1n
+  meas tran held find out1 at=$&t
+  echo integ1 $&index $&held
+  let t = tstart + (first + index + 0.9) * tcycle
+  meas tran bit find v(dout) at=$&t
+  if bit gt vsupply / 2
     let sum = sum + 1
   else
     let sum = sum - 1

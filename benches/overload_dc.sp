@@ -3,8 +3,8 @@ whole modulator on transistors, DC input at the edge of the stable range (0.8 of
 .param tcycle=195.3125n
 .param tstart=1n
 .param tramp=1u
-* released in phase 1 of cycle 73, as in convert
-.param trelease={tstart+73*tcycle+20n}
+* RST_N rises in phase 2 of cycle 71, so the synchronised reset falls at the rising edge of cycle 73, as in convert
+.param trelease={tstart+71.5*tcycle}
 .param dc_input=0.8
 
 * SUPPLIES AND REFERENCES
@@ -25,17 +25,19 @@ rt2 0 trim2 1k
 * CLOCK, RESET AND INPUT
 vclk clksrc 0 pulse(0 {vdd} {tstart} 0.2n 0.2n {tcycle/2-0.2n} {tcycle})
 rclk clksrc clk 100
-vrst rstsrc 0 pwl(0 0 {tramp} {vdd} {trelease} {vdd} {trelease+0.5n} 0)
-rrst rstsrc rst 100
+vrst rstsrc 0 pwl(0 0 {trelease} 0 {trelease+0.5n} {vdd})
+rrst rstsrc rst_n 100
 vinp vinpsrc 0 {vcm+dc_input*(vrefp-vrefn)/2}
 vinn vinnsrc 0 {vcm-dc_input*(vrefp-vrefn)/2}
 rinp vinpsrc vinp 100
 rinn vinnsrc vinn 100
 
-xdut vdd 0 clk rst vinp vinn vrefp vrefn trim0 trim1 trim2 trim3 dout sucdelta
+xdut vdd 0 clk rst_n vinp vinn vrefp vrefn trim0 trim1 trim2 trim3 dout ovl sucdelta
 .include ../spice/sucdelta.spice
 .include ../spice/integ2.spice
+.include ../build/ctrl/ctrl.spice
 cout dout 0 100f
+covl ovl 0 100f
 
 .csparam vsupply={vdd}
 .csparam dc_input={dc_input}
@@ -58,11 +60,11 @@ echo record $&cycles
 let index = 0
 while index lt cycles
   let held = tstart + (first + index + 1) * tcycle - 1n
-  let middle = tstart + (first + index) * tcycle + tcycle / 2
+  let late = tstart + (first + index + 0.9) * tcycle
   meas tran out1_end find out1 at=$&held
   meas tran out2_end find out2 at=$&held
-  meas tran dout_mid find v(dout) at=$&middle
-  if dout_mid gt vsupply / 2
+  meas tran dout_late find v(dout) at=$&late
+  if dout_late gt vsupply / 2
     let bit = 1
   else
     let bit = 0

@@ -1,7 +1,8 @@
 .param tcycle=195.3125n
 .param tstart=1n
 .param tramp=1u
-.param trelease={tstart+73*tcycle+20n}
+* RST_N rises in phase 2 of cycle 71, so the synchronised reset falls at the rising edge of cycle 73
+.param trelease={tstart+71.5*tcycle}
 
 * SUPPLIES AND REFERENCES
 vdd vddsrc 0 pwl(0 0 {tramp} {vdd})
@@ -24,17 +25,19 @@ rb3 b3 trim3 1k
 * CLOCK, RESET AND A -6 DBFS LEVEL
 vclk clksrc 0 pulse(0 {vdd} {tstart} 0.2n 0.2n {tcycle/2-0.2n} {tcycle})
 rclk clksrc clk 100
-vrst rstsrc 0 pwl(0 0 {tramp} {vdd} {trelease} {vdd} {trelease+0.5n} 0)
-rrst rstsrc rst 100
+vrst rstsrc 0 pwl(0 0 {trelease} 0 {trelease+0.5n} {vdd})
+rrst rstsrc rst_n 100
 vinp vinpsrc 0 {vcm+0.125}
 vinn vinnsrc 0 {vcm-0.125}
 rinp vinpsrc vinp 100
 rinn vinnsrc vinn 100
 
-xdut vdd 0 clk rst vinp vinn vrefp vrefn trim0 trim1 trim2 trim3 dout sucdelta
+xdut vdd 0 clk rst_n vinp vinn vrefp vrefn trim0 trim1 trim2 trim3 dout ovl sucdelta
 .include "$ROOT/spice/sucdelta.spice"
 .include "$ROOT/spice/integ2.spice"
+.include "$ROOT/build/ctrl/ctrl.spice"
 cout dout 0 100f
+covl ovl 0 100f
 
 * KLU runs these transients about a fifth faster, with the same results.
 .option klu

@@ -28,7 +28,7 @@ module sucdelta_loop (
   real curve_out [POINTS];
   real curve_x [POINTS];
 
-  longint unsigned state1, state2;
+  gauss::source source1, source2;
 
   // INPUT OF OTA1
   // Outside the measured walk the output is held at its end, where the transistors clip or nearly do.
@@ -131,8 +131,8 @@ module sucdelta_loop (
   initial begin
     string path;
     if ($value$plusargs("model=%s", path)) load(path);
-    state1 = gauss::start(seed);
-    state2 = gauss::start(seed + 1);
+    source1 = new(seed);
+    source2 = new(seed + 1);
     d = 1'b0;
     v1 = 0.0;
     v2 = 0.0;
@@ -144,8 +144,8 @@ module sucdelta_loop (
     real dac, sampled1, sampled2;
     decision = d ? (v2 > trip_down) : (v2 > trip_up);
     dac = decision ? vref : -vref;
-    sampled1 = u + noise1 * gauss::normal(state1);
-    sampled2 = v1 + noise2 * gauss::normal(state2);
+    sampled1 = u + noise1 * source1.normal();
+    sampled2 = v1 + noise2 * source2.normal();
     d <= decision;
     if (rst) begin
       v1 <= 0.0;

@@ -195,13 +195,14 @@ proc model::write_parameters {path parameters seed} {
     close $channel
 }
 
-proc model::build {folder} {
-    set sources [lsort [glob [file join $spice::root model *.sv]]]
-    set status [catch {exec verilator --binary --timing -O2 -Wno-fatal --top-module model_top \
-        --Mdir [file join $folder model_obj] -j 1 {*}$sources >& [file join $folder verilator.log]}]
-    set binary [file join $folder model_obj Vmodel_top]
+proc model::build {folder {top model_top} {extra {}}} {
+    set sources [concat [lsort [glob [file join $spice::root model *.sv]]] $extra]
+    set objects [file join $folder ${top}_obj]
+    set status [catch {exec verilator --binary --timing -O2 -Wno-fatal --top-module $top \
+        --Mdir $objects -j 1 {*}$sources >& [file join $folder $top.verilator.log]}]
+    set binary [file join $objects V$top]
     if {$status || ![file executable $binary]} {
-        error "model: Verilator failed; see [file join $folder verilator.log]"
+        error "model: Verilator failed; see [file join $folder $top.verilator.log]"
     }
     return $binary
 }
@@ -229,4 +230,40 @@ proc model::sine {samples bin amplitude} {
         lappend inputs [format %.9e [expr {$amplitude * sin($omega * $index)}]]
     }
     return $inputs
+}
+
+# AGREEMENT WITH THE TRANSISTORS
+# The first integrator's output that the convert deck prints as "integ1 N volts", one line a cycle.
+proc model::read_integ1 {text count} {
+    set values {}
+    foreach {-> index value} [regexp -all -inline -line {^integ1\s+(\S+)\s+(\S+)\s*$} $text] {
+        if {![string is integer -strict $index] || $index != [llength $values] || ![string is double -strict $value]} {
+            error "model: garbled integ1 line $index $value"
+        }
+        lappend values $value
+    }
+    if {[llength $values] != $count} {
+        error "model: the log holds [llength $values] integ1 lines, not $count"
+    }
+    return $values
+}
+
+proc model::rms {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value * $value}]
+    }
+    return [expr {sqrt($sum / [llength $values])}]
+}
+
+# The model's rms against the transistors', in percent of the transistors'.
+proc model::rms_error_pct {transistors model} {
+    if {[llength $transistors] != [llength $model] || [llength $model] == 0} {
+        error "model: [llength $transistors] transistor cycles against [llength $model] model cycles"
+    }
+    set reference [model::rms $transistors]
+    if {$reference == 0.0} {
+        error "model: the transistors' integrator never moved"
+    }
+    return [expr {100.0 * abs([model::rms $model] - $reference) / $reference}]
 }

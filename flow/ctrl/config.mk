@@ -14,6 +14,11 @@ export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.2
 
+# The routed gates are simulated as transistors at every corner. The kit's SPICE model of
+# dlygate4sd3_1 stops ngspice at ss and -20 C (a BSIM parameter check fails on one of its
+# PMOS bins), so hold repair must use other delay cells.
+export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate4sd3_1
+
 # FLOORPLAN
 # The power grid needs one met4 and one met5 strap inside the core, which sets the size
 # rather than the few dozen cells.

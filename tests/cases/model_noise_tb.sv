@@ -1,7 +1,7 @@
 // Writes a seeded Gaussian sequence of the model's noise sources, one sample a line.
 module model_noise_tb;
   initial begin
-    longint unsigned state;
+    gauss::source source;
     real sigma;
     int count, file;
     string path;
@@ -9,8 +9,8 @@ module model_noise_tb;
     if (!$value$plusargs("count=%d", count)) $fatal(1, "no +count");
     if (!$value$plusargs("out=%s", path)) $fatal(1, "no +out");
     file = $fopen(path, "w");
-    state = gauss::start(1);
-    for (int i = 0; i < count; i++) $fwrite(file, "%0d 0 %.9e 0\n", i, sigma * gauss::normal(state));
+    source = new(1);
+    for (int i = 0; i < count; i++) $fwrite(file, "%0d 0 %.9e 0\n", i, sigma * source.normal());
     $fclose(file);
     $finish;
   end
