@@ -61,8 +61,8 @@ Findings of the plan review
    * - R5: no stable range or overload recovery was named
      - serious
      - stable range of -2 dBFS, clipping integrators, recovery within 100 cycles, OVL after 32 equal bits
-     - ``make overload`` on transistors at tt and ss_cold, recorded below. The model's overload case and OVL
-       come with the model and the control logic (pending)
+     - ``make overload`` on transistors and in the model at tt and ss_cold, recorded below: recovery in 2 to 3
+       cycles on transistors and 2 in the model. OVL is judged by ``ctrl_bench``
    * - R6: the SC CMFB has no DC operating point, so .op, .ac and .noise on an integrator measure nothing real
      - serious
      - gain and settling in transient; loop and noise benches with a bench-only DC path, checked against
@@ -81,7 +81,8 @@ Findings of the plan review
    * - B2: thin noise margin at ff_hot from low capacitors
      - minor
      - Cs1 stays at 1 pF. The OTA's share was lowered instead, to 8.1 uV at ff_hot against its 10 uV budget
-     - ``make noise`` at ff_hot, recorded below; the ``sndr`` row at ff_hot once the model exists (pending)
+     - ``make noise`` at ff_hot, recorded below. The ``sndr`` row gives 80.2 dB at ff_hot, its worst corner, against
+       80.4 to 80.8 dB at the others (model, with OTA noise from .noise)
    * - B3: CI time near 26 minutes with no slack
      - serious
      - short benches, faults on short benches, and each bench prints its CPU time
@@ -104,7 +105,7 @@ Cases of the second reading
      - ``ota1_gain`` walks the output over the whole swing in 0.1 V steps with phase 2 stretched, and reports
        the lowest incremental gain inside +-0.85 V as the figure. The curve is printed for the model. The first
        OTA gave 47 dB at tt by this measure, so its devices were widened for the swing (``doc/notes/ota.md``)
-     - ``ota1_gain``; the model's use of the curve is pending with the model
+     - ``ota1_gain``; the model reads the printed curve as OTA1's input against its output (``sndr``, ``model``)
 
 Review of the plan for the layout, the model and the logic
 -----------------------------------------------------------
@@ -126,18 +127,22 @@ Review of the plan for the layout, the model and the logic
      - ``convert_tt`` and ``convert`` on the extracted core
    * - D2: a DOUT register on the falling edge of CLK meets ``convert``'s reading instant at T/2
      - serious
-     - each bit read by a measure at an exact time late in the cycle, counted from the first registered bit
-     - comes with the control logic (pending)
+     - each bit read by a measure at 0.9 of its cycle, counted from the bit that the synchronised release's
+       rising edge decides, and the release itself checked (``release_ok``). The model's agreement run reads the
+       first integrator 1 ns before each rising edge
+     - ``convert`` and ``convert_tt`` with the routed control logic in the top, at every corner; ``model``
    * - D3: standard-cell logic in every long run can put CI over its time
      - serious
-     - a 20-cycle top-level run with the routed netlist is timed first, and the long runs hold the RTL through
-       d_cosim if the cost is high
-     - comes with the control logic (pending)
+     - a 20-cycle top-level run was timed at ss_cold and ff_hot: 12 s with no logic, 23 s with the RTL through
+       d_cosim, 24 to 32 s with the routed gates. The bridges cost nearly what the gates cost, so the long runs
+       hold the gates as transistors (``doc/notes/control-logic-cost.md``)
+     - the CPU-time table of the README
    * - D4: OVL after 32 equal bits seldom fires at +0.9 FS
      - serious
      - OVL is not judged at +0.9 FS. The logic bench drives runs of 31, 32, 33 and 64 equal bits and the
        model's +1.0 FS case
-     - comes with the control logic (pending). ``make overload`` showed a run of 34 at tt, see below
+     - ``ctrl_bench`` (6,240 checks, none failed) and the planted fault ``ctrl_ovl_at_31``. ``make overload``
+       showed runs of 34 at tt on transistors and 27 in the model, see below
    * - D5: the noise fix could not reach its flicker share
      - serious
      - the 4 uV flicker share is an aim. The 10 uV total came from longer PMOS sources, a larger VCMB half of
@@ -234,8 +239,28 @@ Found while building
    * - In the +0.9 FS overload run the longest run of equal bits was 34 at tt (27 at ss_cold), against the 20
        to 31 that the plan expects, so OVL (32 equal bits) can rise at +0.9 FS
      - minor
-     - none in the circuit. The control logic's bench must not take OVL low at +0.9 FS as a pass condition
-     - ``make overload``; the control logic's bench (pending)
+     - none in the circuit. The control logic's bench does not judge OVL at +0.9 FS
+     - ``make overload``; ``ctrl_bench``
+   * - The flow's hold repair put two dlygate4sd3_1 cells into the control logic, and the kit's SPICE model of
+       that cell stops ngspice with a fatal parameter check at ss and -20 C, so no whole-modulator run could
+       hold the gates at ss_cold
+     - serious
+     - dlygate4sd3_1 on the flow's don't-use list. Every other cell of the netlist and every buffer and inverter
+       of the library simulates at ss_cold (``doc/notes/dlygate-ss-cold.md``)
+     - ``convert`` and ``power`` at ss_cold with the routed gates
+   * - The model's noise never reached the loop. Built with Verilator's optimisation, package functions that
+       took the generator's state as ``inout`` left it unchanged, so every sample was the same offset, and
+       ``sndr`` read 85.0 dB where the noise allows about 80.5 dB. Verilator's ``$sscanf`` also returns -1 for a
+       short line, which first made the model skip its two-field parameters
+     - serious
+     - each noise source is a ``gauss::source`` object with its own state, parameter lines are scanned in two
+       steps, and every test builds the model as the benches do (``doc/notes/model-noise.md``)
+     - ``tests/model.test``: 1 mV a sample at the input reads 177 uV in band at the output
+   * - A command bench's ngspice log was block-buffered, so the CPU time that a deck's shell command printed
+       could land inside another line, and the bench refused a run that had finished
+     - minor
+     - ngspice runs under ``stdbuf -oL`` in ``scripts/spice.tcl``
+     - ``sndr`` and ``model``, which run seven decks each
 
 Recorded runs
 -------------

@@ -1,23 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-
-proc fail {message} {
-    puts stderr "ctrl_bench: $message"
-    exit 1
-}
-
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc children_cpu {} {
-    set text [read_text /proc/[pid]/stat]
-    set fields [split [string trim [string range $text [expr {[string last ")" $text] + 1}] end]] " "]
-    # cutime and cstime are fields 16 and 17 of stat, 13 and 14 after the name
-    return [expr {([lindex $fields 13] + [lindex $fields 14]) / 100.0}]
-}
+source [file join $root scripts logic_bench.tcl]
 
 if {![info exists env(SIGNOFF_DIR)]} {
     fail "SIGNOFF_DIR is not set; run this through signoff"

@@ -1,28 +1,9 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts logic_bench.tcl]
 set liberty_dir [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
 set corners [list \
     slow [file join $liberty_dir sky130_fd_sc_hd__ss_100C_1v60.lib] \
     fast [file join $liberty_dir sky130_fd_sc_hd__ff_n40C_1v95.lib]]
-
-proc fail {message} {
-    puts stderr "ctrl_flow: $message"
-    exit 1
-}
-
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# CPU time of the children that this process has waited for, in seconds.
-proc children_cpu {} {
-    set text [read_text /proc/[pid]/stat]
-    set fields [split [string trim [string range $text [expr {[string last ")" $text] + 1}] end]] " "]
-    # cutime and cstime are fields 16 and 17 of stat, 13 and 14 after the name
-    return [expr {([lindex $fields 13] + [lindex $fields 14]) / 100.0}]
-}
 
 # RUN FOLDER
 if {$argc == 1} {

@@ -42,18 +42,9 @@ proc spectrum_series {path} {
     if {![file readable $path]} {
         error "plot: no spectrum file $path"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
     set points {}
     set previous -1.0
-    set row 0
-    foreach line [split $text "\n"] {
-        incr row
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach {row line} [table::lines $path] {
         if {[catch {llength $line} count] || $count != 2
                 || ![spectrum::is_number [lindex $line 0]] || ![spectrum::is_number [lindex $line 1]]} {
             error "plot: $path line $row is not 'frequency dbfs': $line"

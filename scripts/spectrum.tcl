@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] table.tcl]
+
 namespace eval spectrum {
     variable columns {cycle bit v1 v2}
     variable twiddles [dict create]   ;# length -> {cosines sines}
@@ -17,19 +19,9 @@ proc spectrum::read_record {path column} {
     if {![file readable $path]} {
         error "spectrum: no record file $path"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-
     set values {}
     set expected 0
-    set row 0
-    foreach line [split $text "\n"] {
-        incr row
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach {row line} [table::lines $path] {
         if {[catch {llength $line} count] || $count != 4} {
             error "spectrum: $path line $row is not 'cycle bit v1 v2': $line"
         }

@@ -46,18 +46,9 @@ proc sweep::read_levels {path} {
     if {![file readable $path]} {
         error "sweep: no level file $path"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
     set pairs {}
     set seen {}
-    set row 0
-    foreach line [split $text "\n"] {
-        incr row
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach {row line} [table::lines $path] {
         if {[catch {llength $line} count] || $count != 2} {
             error "sweep: $path line $row is not 'level sndr': $line"
         }

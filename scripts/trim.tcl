@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] table.tcl]
+
 namespace eval trim {
     variable codes 16
 }
@@ -8,17 +10,8 @@ proc trim::read_sweep {path} {
     if {![file readable $path]} {
         error "trim: no sweep file $path"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
     set sweep [dict create]
-    set row 0
-    foreach line [split $text "\n"] {
-        incr row
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach {row line} [table::lines $path] {
         if {[llength $line] != 2} {
             error "trim: $path line $row is not 'code current': $line"
         }
