@@ -59,7 +59,7 @@ let tcycle = 195.3125n
 let tstart = 1n
 let first = 73
 let cycles = 256
-save v(dout) v(xdut.out1p) v(xdut.out1n) v(xdut.rst) vrdrain#branch
+save v(dout) v(clk) v(xdut.out1p) v(xdut.out1n) v(xdut.rst) vrdrain#branch
 tran 5n 66.5u
 
 * TAIL CURRENT AT RELEASE AGAINST ITS FINAL VALUE
@@ -87,6 +87,16 @@ if release_ok eq 0
   set settled = 0
   echo the synchronised reset did not fall at the rising edge of cycle 73
 end
+
+* DOUT AFTER THE FALLING EDGE OF CLK
+* The first edge of DOUT after release, against the fall of CLK at the pin that registered it
+let half = vsupply / 2
+let after = release + tcycle
+meas tran dout_edge when v(dout)=$&half cross=1 from=$&after
+let window = dout_edge - tcycle / 2
+meas tran clk_edge when v(clk)=$&half fall=1 from=$&window
+let dout_delay_ns = (dout_edge - clk_edge) * 1e9
+print dout_delay_ns
 
 * BITSTREAM MEAN
 * DOUT is registered on the falling edge of CLK, so each bit is read at 0.9 of its cycle, well clear of both

@@ -43,13 +43,17 @@ covl ovl 0 100f
 .option klu
 
 .control
-save i(vdd)
+save i(vdd) i(vrp) i(vrn)
 tran 2n 24.1u
 let first = 1n + 73 * 195.3125n
 let last = first + 50 * 195.3125n
 meas tran supply avg i(vdd) from=$&first to=$&last
+meas tran reference_p avg i(vrp) from=$&first to=$&last
+meas tran reference_n avg i(vrn) from=$&first to=$&last
 let supply_ua = -supply * 1e6
-print supply_ua
+let vrefp_ua = -reference_p * 1e6
+let vrefn_ua = -reference_n * 1e6
+print supply_ua vrefp_ua vrefn_ua
 shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end
