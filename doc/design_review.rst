@@ -142,7 +142,7 @@ Review of the plan for the layout, the model and the logic
      - OVL is not judged at +0.9 FS. The logic bench drives runs of 31, 32, 33 and 64 equal bits and the
        model's +1.0 FS case
      - ``ctrl_bench`` (6,240 checks, none failed) and the planted fault ``ctrl_ovl_at_31``. ``make overload``
-       showed runs of 34 at tt on transistors and 27 in the model, see below
+       showed runs of 27 at tt and 33 at ss_cold on transistors and 26 in the model, see below
    * - D5: the noise fix could not reach its flicker share
      - serious
      - the 4 uV flicker share is an aim. The 10 uV total came from longer PMOS sources, a larger VCMB half of
@@ -237,7 +237,8 @@ Found while building
        step is then 0.5012 V at tt and the settling time 62.3 ns
      - ``integ1_settle`` on the extracted core
    * - In the +0.9 FS overload run the longest run of equal bits was 34 at tt (27 at ss_cold), against the 20
-       to 31 that the plan expects, so OVL (32 equal bits) can rise at +0.9 FS
+       to 31 that the plan expects, so OVL (32 equal bits) can rise at +0.9 FS. With the control logic in place
+       the runs were 27 and 33
      - minor
      - none in the circuit. The control logic's bench does not judge OVL at +0.9 FS
      - ``make overload``; ``ctrl_bench``
@@ -324,7 +325,8 @@ These runs are outside CI. Each was made with ``signoff sim`` on the schematics.
 
 The second circuit gave 11.2 uV at ss_hot (sinks 7.4 uV with both halves, input pair 6.6 uV, sources
 4.8 uV). With 8.4 uV, 12.4 uV of kT/C and 9 uV of quantization noise, the budget comes to about 17.5 uV, or
-about 80.1 dB against a -6 dBFS tone. The SNDR row is judged by the model, which is not built yet.
+about 80.1 dB against a -6 dBFS tone. The model, with these estimates injected as noise, gives 80.2 dB at
+ff_hot and 80.5 dB at ss_hot (``sndr``).
 
 ``make crossings`` runs the shortest bench of each block at corners outside the locked set (the slow and cold
 crossing is the locked ss_cold corner, which CI runs). The corners are in ``signoff/crossings/crossings.toml``.
@@ -414,31 +416,64 @@ swing gain under mismatch is 57.7 dB at worst at ss_hot and 56.5 dB at ff_hot (b
 58.2 and 57.1 dB without it. The output common mode spreads from 0.857 to 0.876 V (sigma 5.6 mV). Every
 sample meets its row. The gain deck holds the trim at code 8 in every sample.
 
-``make overload`` runs the whole modulator on transistors from the state that ``convert`` uses: +0.9 of full
-scale for 64 cycles after release, then +0.5 of full scale, and in a second bench +0.8 of full scale (-2
-dBFS) as a DC input. Recovery is the number of cycles after the return until both integrators, read 1 ns
-before each rising clock edge, stay inside +-0.85 V differential for the rest of the run.
+``make overload`` runs the whole modulator on transistors, with the routed control logic, from the state that
+``convert`` uses: +0.9 of full scale for 64 cycles after release, then +0.5 of full scale, and in a second
+bench +0.8 of full scale (-2 dBFS) as a DC input. Recovery is the number of cycles after the return until both
+integrators, read 1 ns before each rising clock edge, stay inside +-0.85 V differential for the rest of the
+run. The third bench, ``overload_model``, runs the model on the same step with the parameters of its own block
+simulations at the same corner (trim code 8, as in the transistor runs), and then 2048 cycles at each of
+0.8, 0.9, 0.95 and 1.0 of full scale for the longest run of equal bits.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Recovery (limit 100 cycles)
-     - Mean of the last 128 cycles (0.5 +- 0.03)
-     - Mean at -2 dBFS (0.8 +- 0.03)
-     - Largest second-integrator swing at +0.9 FS
-   * - tt
-     - 3 cycles
+   * - Figure
+     - tt, transistors
+     - tt, model
+     - ss_cold, transistors
+     - ss_cold, model
+   * - Recovery (limit 100 cycles)
+     - 0 cycles
+     - 1 cycle
+     - 1 cycle
+     - 0 cycles
+   * - Mean of the last 128 cycles (0.5 +- 0.03)
      - 0.5000
-     - 0.7891
-     - 1.67 V
-   * - ss_cold
-     - 2 cycles
      - 0.5000
-     - 0.7891
-     - 1.34 V
+     - 0.5000
+     - 0.5000
+   * - Largest first-integrator swing at +0.9 FS
+     - 0.80 V
+     - 0.80 V
+     - 0.93 V
+     - 0.80 V
+   * - Largest second-integrator swing at +0.9 FS
+     - 1.35 V
+     - 1.16 V
+     - 1.61 V
+     - 1.17 V
+   * - Longest run of equal bits at +0.9 FS
+     - 27 (64 cycles)
+     - 26 (2048 cycles)
+     - 33 (64 cycles)
+     - 26 (2048 cycles)
+   * - Mean at -2 dBFS (0.8 +- 0.03)
+     - 0.7969
+     -
+     - 0.7969
+     -
 
-At +0.9 FS the loop does not oscillate. It runs in long runs of ones while the second integrator swings
-slowly and widely, clipped at tt. The first integrator stays inside the window but for three cycles just
-after release at tt. The path depends on the first decision after release. A trial with the return after 20
-cycles, at the second integrator's peak, recovered in 5 cycles at tt and 4 at ss_cold.
+In the model the longest runs are 13 to 14 bits at +0.8 FS, 48 to 49 at +0.95 FS and over 1800 at full scale,
+so OVL (32 equal bits) first rises for inputs between +0.9 and +0.95 FS. The model holds its outputs at the ends of the gain
+walk, about +-1.1 V, while the transistors' second integrator swings to 1.6 V at ss_cold, so the model clips
+earlier than the transistors and its runs at +0.9 FS come out a few bits shorter. Both return within a cycle,
+far inside the 100 allowed. The earlier transistor run, without the control logic and with bits read
+mid-cycle, recovered in 3 cycles at tt and 2 at ss_cold, with runs of 34 and 27 bits. The path depends on the
+first decision after release.
+
+``make sweep`` runs the model at ss_hot and ff_hot with a 1 kHz tone from -80 to 0 dBFS, each level a record
+of 2^16 cycles with the parameters of the bench's own block simulations. The SNDR rises with the level at 1 dB
+a dB up to 82.8 dB at -1 dBFS (ss_hot) and 82.6 dB at -2 dBFS (ff_hot), and collapses to about 49 dB at
+0 dBFS, where the loop overloads. The dynamic range, from the trend of the lower levels, is 86.6 dB at ss_hot
+and 86.2 dB at ff_hot. The stable range holds to -1 dBFS in the model, beyond the -2 dBFS that the datasheet
+states.

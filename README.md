@@ -2,7 +2,9 @@
 
 sucdelta is a second-order switched-capacitor sigma-delta modulator for the audio ADC of a codec. It is a SKY130 hard macro on one 1.8 V supply, clocked at 5.12 MHz (oversampling ratio 128 for a 20 kHz band), with a full scale of 1.0 Vppd. The bench supplies the clock and the differential reference, and the one-bit stream leaves the macro as DOUT. Decimation is outside the macro.
 
-The loop is a Boser-Wooley pair of delaying integrators, each with a gain of one half set by an integrating capacitor of exactly twice the sampling capacitor, drawn from one 0.25 pF cap_mim_m3_1 unit. Both integrators sample on the bottom plates through low-threshold transmission gates on delayed phases, and each OTA has a switched-capacitor common-mode feedback whose refresh is split between VREFP and VREFN. A production bias trim of 4 bits sets the first OTA's tail current. The first integrator's core is drawn in Magic, and every bench that holds it simulates its extraction.
+The loop is a Boser-Wooley pair of delaying integrators, each with a gain of one half set by an integrating capacitor of exactly twice the sampling capacitor, drawn from one 0.25 pF cap_mim_m3_1 unit. Both integrators sample on the bottom plates through low-threshold transmission gates on delayed phases, and each OTA has a switched-capacitor common-mode feedback whose refresh is split between VREFP and VREFN. A production bias trim of 4 bits sets the first OTA's tail current. A small block of control logic, taken through the kit's stock OpenROAD flow, synchronises the reset, registers DOUT and flags overload. The first integrator's core is drawn in Magic, and every bench that holds it simulates its extraction.
+
+Audio performance is predicted by a real-number SystemVerilog model of the loop, run in Verilator, whose parameters come from block simulations at the same corner: OTA1's gain over its swing, the settling step of the first integrator, OTA2's loop, the comparator, OTA1's in-band noise (.noise estimate) and the capacitors of the netlist. Its first-integrator output agrees with the transistors within 2.1% rms.
 
 ## Block diagram
 
@@ -11,6 +13,7 @@ The loop is a Boser-Wooley pair of delaying integrators, each with a gain of one
                      +-----------------------------------------+---------------------------------+
     CLK -> [clkgen] -> P1 P1D P2 P2D, P2D.D, P2D.DB and complements, RST to both integrators, P1 to cmp
     TRIM[3:0] -> [bias] -> OTA tails (IBP1, IBP2), cascode biases, VCMI, VCMB
+    RST_N, CLK, D -> [ctrl] -> RST to clkgen, DOUT, OVL
 
 | block | view | file |
 |---|---|---|
@@ -23,6 +26,8 @@ The loop is a Boser-Wooley pair of delaying integrators, each with a gain of one
 | cmp | xschem | xschem/cmp.sch |
 | bias | xschem | xschem/bias.sch |
 | clkgen | xschem | xschem/clkgen.sch |
+| ctrl | SystemVerilog, stock flow | rtl/ctrl.sv, flow/ctrl/, routed into build/ctrl/ by `make ctrl` |
+| loop model | SystemVerilog, Verilator | model/loop.sv, model/gauss.sv, model/top.sv |
 
 ## Ports
 
@@ -30,17 +35,18 @@ The loop is a Boser-Wooley pair of delaying integrators, each with a gain of one
 |---|---|---|
 | VDD, VSS | supply | 1.7 to 1.9 V |
 | CLK | in | 5.12 MHz clock, high half is phase 1 |
-| RST | in | high holds both integrators in reset while the clock runs |
+| RST_N | in | low resets at once; the integrators leave reset just after the second rising edge of CLK with RST_N high |
 | VINP, VINN | in | differential input, common mode 0.85 V, full scale 1.0 Vppd |
 | VREFP, VREFN | in | 1.10 V and 0.60 V |
 | TRIM0 to TRIM3 | in | tail current of (0.70 + 0.04 code) of nominal, TRIM3 the most significant |
-| DOUT | out | bitstream, 1 reads +1; its mean is (VINP - VINN) / (VREFP - VREFN) |
+| DOUT | out | bitstream, 1 reads +1; its mean is (VINP - VINN) / (VREFP - VREFN). It changes just after each falling edge of CLK and holds the decision of the rising edge before it |
+| OVL | out | high from the 32nd equal bit of DOUT until the next bit that differs |
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone of commit 676dc42, with an empty HOME, which ran `signoff run` on signoff/sucdelta.toml and signoff/integ1.toml. The worst value over the corners is given, with the corner where it occurs. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, R and C high), ss_hot (1.7 V, 85 C, R and C high) and ff_hot (1.9 V, 85 C, R and C low).
+Every figure below comes from one `.ci/run` in a clean clone of commit 07b810a, with an empty HOME, which ran `signoff run` on signoff/sucdelta.toml and signoff/integ1.toml. The worst value over the corners is given, with the corner where it occurs. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, R and C high), ss_hot (1.7 V, 85 C, R and C high) and ff_hot (1.9 V, 85 C, R and C low).
 
-The source column says how integ1 was simulated. "Extracted" means that the bench held the extracted integ1 core, with the other blocks (bias, clkgen, integ2, cmp) as schematics. signoff prints such rows as met on the schematic, because not every block in the bench is drawn.
+The source column says what was simulated. "Extracted" means that the bench held the extracted integ1 core, with the other blocks (bias, clkgen, integ2, cmp) as schematics and the control logic as its routed kit cells. signoff prints such rows as met on the schematic, because not every block in the bench is drawn. "Model" means the real-number model with parameters from that bench's own block simulations at the corner. Of these, OTA1's gain walk, the settling step and the capacitors come from the extracted core, and OTA2's loop, the comparator and OTA1's .noise estimate from the schematics.
 
 | row | limit | worst | at | source |
 |---|---|---|---|---|
@@ -57,48 +63,78 @@ The source column says how integ1 was simulated. "Extracted" means that the benc
 | comparator hysteresis, 30 mismatch samples (cmp_hysteresis) | 10 mV max | 0.08 mV | ss_cold | schematic, mismatch |
 | comparator offset sigma, 30 mismatch samples (cmp_offset_sigma) | 10 mV max | 3.9 mV | ss_hot | schematic, mismatch |
 | trimmed tail current error (trim_tail) | 8% max | 1.93% | ff_hot | extracted integ1 |
-| supply power after trim (power) | 450 uW max | 296.4 uW | tt | extracted integ1 |
-| supply power, stretch (power_stretch) | 300 uW max | 296.4 uW | tt | extracted integ1 |
+| SNDR, -6 dBFS at 1 kHz, 20 kHz band (sndr) | 78 dB min | 80.2 dB | ff_hot | model, noise from .noise estimates |
+| SNDR, stretch (sndr_stretch) | 82 dB min | 80.2 dB, missed | ff_hot | model |
+| first-integrator rms, model against transistors (model_agreement) | 5% max | 2.06% | ss_hot | model and extracted integ1 |
+| supply power after trim (power) | 450 uW max | 299.6 uW | tt | extracted integ1 |
+| supply power, stretch (power_stretch) | 300 uW max | 299.6 uW | tt | extracted integ1 |
+| failed checks of the control-logic bench (ctrl_bench) | 0 | 0 of 6,240 | | RTL around the model |
+| outputs unknown after reset (ctrl_reset) | 0 | 0 | | RTL, Icarus |
+| setup slack, slow and fast corners, 5% derate (ctrl_setup) | 0 ns min | 75.4 ns | | routed gates |
+| hold slack, slow and fast corners, 5% derate (ctrl_hold) | 0 ns min | 0.18 ns | | routed gates |
+| router and DRC violations (ctrl_route) | 0 | 0 | | routed gates |
 | OTA1 DC gain on the drawn core alone (integ1: ota1_gain) | 54 dB min | 57.3 dB | ff_hot | extracted integ1 (open, see below) |
-| SNDR, -6 dBFS at 1 kHz (sndr) | 78 dB min | not built | | model (pending) |
-| model against transistors (model_agreement) | 5% max | not built | | model (pending) |
-| control logic rows (ctrl_*) | | not built | | logic (pending) |
 
-The drawn integ1 core is 91,682 um2, and its extraction holds 3,444 fF of wiring capacitance (signoff's integ1.area_um2 and integ1.wiring_fF). It is clean in Magic's DRC and the kit's KLayout deck, and matches its schematic in netgen (91 devices, 26 ports). The planted layout fault (a Ci1p unit wired to the other branch) is caught by LVS. The integ1 configuration ends OPEN because its gain bench also holds bias, clkgen and the next stage's switch cells, which are not drawn. That row stands in `signoff/pending`.
+The sucdelta configuration passes every row of its specification and ends `SIGNOFF PASS`. The SNDR is 80.2 to 80.8 dB over the corners, lowest at ff_hot where the capacitors are low, and the model's first-integrator rms lies within 0.7 to 2.1% of the transistors'. The 82 dB stretch row is not met: OTA1's flicker noise (7.2 uV of its 8.4 uV in band) and kT/C leave about 2 dB too little, and chopping OTA1 is the mode meant to reach it. The control logic adds about 3 uW at tt, so the 300 uW stretch row is met by 0.4 uW.
 
-Rows that are not met or not built stand in `signoff/pending`, which `.ci/run` prints. OTA1's in-band noise is a .noise estimate of 8.4 uV at ss_hot and 8.1 uV at ff_hot (`make noise`), within its 10 uV budget. Lowering it from 11.2 uV cost about 3 uW at tt (293.4 uW before, 296.4 uW now), mostly in the VCMB replica, which now runs at 5 uA to drive the larger sink gates. The 300 uW stretch row is still met, by 3.6 uW.
+The drawn integ1 core is 91,682 um2, and its extraction holds 3,444 fF of wiring capacitance (signoff's integ1.area_um2 and integ1.wiring_fF). It is clean in Magic's DRC and the kit's KLayout deck, and matches its schematic in netgen (91 devices, 26 ports). The integ1 configuration ends OPEN because its gain bench also holds bias, clkgen and the next stage's switch cells, which are not drawn. That row stands in `signoff/pending`, which `.ci/run` prints.
+
+Three planted faults are run by the sucdelta configuration and one by integ1's. Each is a patch that signoff applies to a copy of the project:
+
+| fault | slip | caught by |
+|---|---|---|
+| startup_gate_grounded | the bias start-up device's gate on VSS | bias_startup |
+| ota1_tail_finger_width | OTA1's tail devices drawn at one finger's width, 10 um in place of 40 um | sndr (69 dB at ss_hot) |
+| ctrl_ovl_at_31 | OVL raised at 31 equal bits | ctrl_bench |
+| ci_unit_wrong_branch (integ1) | a Ci1p unit wired to the other branch | LVS |
+
+### Control logic in the long runs
+
+The control logic acts during every run of the whole modulator (convert, power, the model's agreement run and the overload runs). We timed a 20-cycle run of the top from the supply ramp first, one thread each:
+
+| corner | no logic | RTL through d_cosim | routed gates as transistors |
+|---|---|---|---|
+| ss_cold | 12.1 s | 22.9 s | 24.5 s |
+| ff_hot | 11.9 s | 23.3 s | 32.4 s |
+
+The bridges of d_cosim cost nearly as much as the gates, so the long runs hold the 39 routed kit cells as transistors, and no RTL stands in the loop. convert took 324 to 348 s of CPU in this run (359 to 412 s in an earlier run of the same decks on a busier machine), close to the 6 minutes that the plan allows it, and CI stays within its 30 minutes. The kit's model of dlygate4sd3_1 stops ngspice at ss_cold, so the flow does not use that cell (`doc/notes/dlygate-ss-cold.md`).
 
 ### CPU time
 
-Each bench prints its CPU time (`cpu_s`, from ngspice's process). These are the ranges over the corners of the same run, on one thread each with up to eight runs side by side.
+Each bench prints its CPU time (`cpu_s`: ngspice's own for the analog benches, where sndr and model count only their ngspice runs and not Verilator or the spectrum; the children's for the logic benches). These are the ranges over the corners of the same run, on one thread each with up to eight runs side by side.
 
 | bench | runs | CPU time a run |
 |---|---|---|
-| bias_loop | 4 | 0.3 to 0.4 s |
-| bias_start | 8 | 0.9 to 2.0 s |
-| cmp | 120 | 1.2 to 1.6 s |
-| convert | 4 | 148.4 to 161.8 s |
-| integ1_settle | 4 | 58.1 to 61.8 s |
-| ota1_gain | 4 | 36.9 to 39.2 s |
-| ota1_loop | 4 | 14.6 to 17.6 s |
-| ota2_loop | 4 | 14.8 to 20.0 s |
-| power | 1 | 104.4 s |
-| trim | 4 | 34.5 to 38.3 s |
+| bias_loop | 4 | 0.4 to 0.5 s |
+| bias_start | 8 | 1.1 to 3.1 s |
+| cmp | 120 | 1.3 to 2.1 s |
+| convert | 4 | 324 to 348 s |
+| ctrl_bench | 1 | 5.6 s |
+| ctrl_flow | 1 | 42 s |
+| ctrl_reset | 1 | under 0.1 s |
+| integ1_settle | 4 | 55.9 to 58.1 s |
+| model | 4 | 392 to 437 s |
+| ota1_gain | 4 | 36.2 to 37.5 s |
+| ota1_loop | 4 | 15.6 to 18.4 s |
+| ota2_loop | 4 | 18.0 to 23.7 s |
+| power | 1 | 184 s |
+| sndr | 4 | 107 to 114 s |
+| trim | 4 | 34.4 to 36.8 s |
 
-The spec check of sucdelta took 273 s on 8 cores, and that of integ1 (DRC, LVS, extraction and four gain runs) 46 s for its spec check.
+The spec check of sucdelta took 774 s on 8 cores, its three planted faults 249 s, and the whole `.ci/run` 18 min 45 s.
 
-Runs outside CI, recorded in doc/design_review.rst: `make overload` (the whole modulator, 118 to 128 s a run), `make mismatch` (10 samples a corner, 22 to 74 s a trim run and 23 to 31 s a gain run under load), `make noise` and `make crossings`.
+Runs outside CI, recorded in doc/design_review.rst: `make overload` (the whole modulator at +0.9 FS and at -2 dBFS, 330 to 430 s a run, and the model's overload case), `make sweep` (the model's SNDR against level, about 2 minutes a corner), `make mismatch`, `make noise` and `make crossings`.
 
 ## Set-up and use
 
-The project needs the tools of this machine kind on PATH (ngspice, xschem, Magic, netgen, KLayout, tclsh) and the SKY130 kit in `$PDK_ROOT`. It also needs `signoff`, the sign-off tool of the project, which runs the benches over the corners and judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that what failed stands in `signoff/pending`.
+The project needs the tools of this machine kind on PATH (ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Verilator, Yosys, OpenROAD, tclsh), the SKY130 kit in `$PDK_ROOT` (default /opt/pdk) and the stock OpenROAD flow in `$FLOW_HOME` (default /opt/orfs/flow). It also needs `signoff`, the sign-off tool of the project, which runs the benches over the corners and judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that what failed stands in `signoff/pending`.
 
 On a fresh machine two commands do all the set-up:
 
-    make convert    # netlists the schematics, draws the integ1 core and runs the whole modulator at the typical corner; prints the bitstream mean
+    make convert    # netlists the schematics, draws the integ1 core, routes the control logic and runs the whole modulator at the typical corner; prints the bitstream mean
     make test       # the tests of the project's own measurements (Tcl, tcltest)
 
-Other targets: `make trim` (the production trim procedure on the bias bench, `CORNER=ss_hot` for another corner), `make layout` (the integ1 core, GDS and .mag in build/layout), `make layout-plot` (redraws doc/plots/integ1_layout.png), `make switches`, `make noise`, `make overload`, `make mismatch` and `make crossings` (recorded runs outside CI), and `make signoff` (the whole sign-off of sucdelta). CI runs `.ci/run`, which installs what it uses, builds the netlists and the layout, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
+Other targets: `make trim` (the production trim procedure on the bias bench, `CORNER=ss_hot` for another corner), `make layout` (the integ1 core, GDS and .mag in build/layout), `make layout-plot` (redraws doc/plots/integ1_layout.png), `make ctrl` (the control logic through the stock flow, and its routed gates as build/ctrl/ctrl.spice), `make switches`, `make noise`, `make overload`, `make sweep`, `make mismatch` and `make crossings` (recorded runs outside CI), `make signoff` (the whole sign-off of sucdelta) and `make plots` (the datasheet's plots from the logs of `make signoff` and `make sweep`, or of another run given as `RUN=`). CI runs `.ci/run`, which installs what it uses, builds the netlists, the layout and the routed control logic, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
 
 ## Production trim
 
@@ -108,9 +144,11 @@ Other targets: `make trim` (the production trim procedure on the bias bench, `CO
 
 - `xschem/` leaf cells, netlisted into `build/xschem/` by the Makefile
 - `spice/` the levels above the leaf cells
+- `rtl/` and `flow/` the control logic and its configuration of the stock flow
+- `model/` the real-number model of the loop, its noise sources and the top that runs it on an input file
 - `layout/` the Magic Tcl scripts that draw the integ1 core and its plot
 - `benches/` ngspice decks, and deck bodies that the Tcl benches run
-- `scripts/` Tcl: measurements (settling, phase margin, trim), the command benches and a CPU-time helper
+- `scripts/` Tcl: measurements (settling, phase margin, trim, spectrum and SNDR), the command benches, the routed netlist's converter and the plots
 - `tests/` tcltest files, with their inputs in `tests/cases/` and planted faults in `tests/faults/`
 - `signoff/` the configurations, the locked limits and the pending list, with the recorded runs' configurations in `signoff/crossings/` and `signoff/mismatch/`
 - `doc/` the design review table and notes on design failures

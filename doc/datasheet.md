@@ -1,8 +1,32 @@
 # sucdelta datasheet
 
-sucdelta is a second-order switched-capacitor sigma-delta modulator in SKY130 on one 1.8 V supply. It samples at 5.12 MHz, with an oversampling ratio of 128 for a 20 kHz band, and delivers a one-bit stream whose mean is the differential input over the reference span. Full scale is 1.0 Vppd (VREFP 1.10 V, VREFN 0.60 V). A 4-bit trim sets the first OTA's tail current in production.
+sucdelta is a second-order switched-capacitor sigma-delta modulator in SKY130 on one 1.8 V supply. It samples at 5.12 MHz, with an oversampling ratio of 128 for a 20 kHz band, and delivers a one-bit stream whose mean is the differential input over the reference span. Full scale is 1.0 Vppd (VREFP 1.10 V, VREFN 0.60 V). A 4-bit trim sets the first OTA's tail current in production, and a small block of kit standard cells synchronises the reset, registers the bitstream and flags overload.
 
-All figures are from the `signoff run` of CI named in the README. Rows whose bench holds the first integrator are simulated on its extracted layout, with the other blocks as schematics, and the rest on the schematics, at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C).
+All figures are from the `signoff run` of CI named in the README, unless a recorded run outside CI is named. Rows whose bench holds the first integrator are simulated on its extracted layout, with the other blocks as schematics and the control logic as its routed kit cells. The rest are simulated on the schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C). Model figures come from the real-number loop model, whose parameters are taken from block simulations at the same corner, and its noise is a .noise estimate.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.7 to 1.9 V |
+| CLK | in | 5.12 MHz clock. The high half is phase 1, in which the input is sampled and the comparator decides on the rising edge |
+| RST_N | in | low holds both integrators in reset at once, while the clock keeps running |
+| VINP, VINN | in | differential input, common mode 0.85 V, full scale 1.0 Vppd |
+| VREFP, VREFN | in | 1.10 V and 0.60 V |
+| TRIM0 to TRIM3 | in | first-OTA tail current of (0.70 + 0.04 code) of nominal, TRIM3 the most significant |
+| DOUT | out | bitstream, 1 reads +1 |
+| OVL | out | overload flag |
+
+## Timing
+
+| event | timing |
+|---|---|
+| comparator decision | on the rising edge of CLK, from the second integrator's output held at the end of phase 2 |
+| DOUT | registered on the falling edge of CLK, 1.3 ns (ff_hot) to 2.1 ns (ss_cold) after the fall at the pin, into 100 fF (`convert`). It holds the decision of the rising edge half a cycle earlier until the next falling edge |
+| reading DOUT | late in the cycle, for example at 0.9 of the period after the rising edge, clear of both edges |
+| reset | RST_N low resets at once. After RST_N rises, the integrators leave reset just after the second rising edge of CLK, and the first valid bit is registered at the falling edge that follows |
+| start-up | RST_N must stay low for 10 us after the supply reaches 90% and for 16 clock cycles, so that the bias and the common-mode feedback settle |
+| OVL | rises on the falling edge that registers the 32nd equal bit, and falls on the next falling edge that registers a different bit |
 
 ## Operating conditions
 
@@ -10,41 +34,84 @@ All figures are from the `signoff run` of CI named in the README. Rows whose ben
 |---|---|
 | supply | 1.7 to 1.9 V |
 | temperature | -20 to 85 C |
-| clock | 5.12 MHz, high half is phase 1 |
+| clock | 5.12 MHz |
 | input common mode | 0.85 V |
-| stable input range | -2 dBFS (0.8 of full scale) |
-| reset | RST high for at least 10 us after the supply and 16 clock cycles |
+| stable input range | -2 dBFS (0.8 of full scale); the model holds to -1 dBFS |
 
-## Electrical characteristics
+## Results
 
-| parameter | worst over corners | limit |
-|---|---|---|
-| bitstream mean at a DC input of 0.25 FS | 0.2422 (ss_cold, extracted integ1) | 0.22 to 0.28 |
-| OTA1 DC gain, lowest over +-0.85 V of output | 57.3 dB (ff_hot, extracted integ1) | 54 dB min |
-| first-integrator settling to 0.1%, trimmed | 64.5 ns (ss_hot, extracted integ1) | 80 ns max |
-| OTA1 phase margin, differential and common mode | 74.6 deg and 91.8 deg (schematic) | 60 and 45 deg min |
-| comparator offset sigma, 30 mismatch samples | 3.9 mV (ss_hot, schematic) | 10 mV max |
-| comparator hysteresis | 0.08 mV (schematic) | 10 mV max |
-| trimmed tail current error | 1.93% (ff_hot, extracted integ1) | 8% max |
-| supply power after trim, tt | 296.4 uW (extracted integ1) | 450 uW max |
-| OTA1 in-band noise, .noise estimate, ss_hot | 8.4 uV (schematic) | 10 uV budget |
+| parameter | worst over corners | limit | source |
+|---|---|---|---|
+| SNDR, -6 dBFS at 1 kHz, 20 kHz band | 80.2 dB (ff_hot) | 78 dB min | model |
+| SNDR, stretch | 80.2 dB (ff_hot), not met | 82 dB min | model |
+| first-integrator rms over 256 cycles, model against transistors | 2.06% (ss_hot) | 5% max | model and extracted integ1 |
+| bitstream mean at a DC input of 0.25 FS | 0.2422 (ss_cold) | 0.22 to 0.28 | extracted integ1 |
+| OTA1 DC gain, lowest over +-0.85 V of output | 57.3 dB (ff_hot) | 54 dB min | extracted integ1 |
+| first-integrator settling to 0.1%, trimmed | 64.5 ns (ss_hot) | 80 ns max | extracted integ1 |
+| OTA1 phase margin, differential and common mode | 74.6 and 91.8 deg | 60 and 45 deg min | schematic |
+| OTA2 phase margin, differential and common mode | 80.7 and 84.2 deg | 60 and 45 deg min | schematic |
+| bias loop phase margin | 70.1 deg | 45 deg min | schematic |
+| bias start-up | 5.54 us (ss_cold, 100 us ramp) | 10 us max | schematic |
+| comparator offset sigma, 30 mismatch samples | 3.9 mV (ss_hot) | 10 mV max | schematic |
+| comparator hysteresis, 30 mismatch samples | 0.08 mV | 10 mV max | schematic |
+| trimmed tail current error | 1.93% (ff_hot) | 8% max | extracted integ1 |
+| supply power after trim, tt | 299.6 uW | 450 uW max, 300 uW stretch | extracted integ1 |
+| control logic setup and hold slack, slow and fast, 5% derate | 75.4 and 0.18 ns | 0 ns min | routed gates |
+| control logic router and DRC violations | 0 | 0 | routed gates |
 
-The SNDR row is judged by the behavioural model, which is not built yet.
+The SNDR at each corner, with the parameters that the model took from its block simulations:
+
+| corner | SNDR | trim code | OTA1 noise in band (.noise) | input-referred noise a sample | OTA1 slew | OTA1 tau |
+|---|---|---|---|---|---|---|
+| tt | 80.4 dB | 7 | 7.9 uV | 157 uV | 31.2 V/us | 6.8 ns |
+| ss_cold | 80.8 dB | 10 | 7.6 uV | 141 uV | 27.9 V/us | 5.7 ns |
+| ss_hot | 80.5 dB | 11 | 8.4 uV | 163 uV | 28.7 V/us | 3.5 ns |
+| ff_hot | 80.2 dB | 4 | 8.1 uV | 177 uV | 32.4 V/us | 7.7 ns |
+
+The noise a sample holds kT/C of both phases (4kT/Cs1, with Cs1 read from the extracted netlist) and OTA1's in-band estimate times the square root of 128. The stretch row is 1.8 dB away at ff_hot. OTA1's flicker noise (7.2 uV of its 8.4 uV at ss_hot) is the part that chopping would remove.
+
+Recorded outside CI with `make sweep`, the model's SNDR peaks at 82.8 dB at -1 dBFS (ss_hot) and 82.6 dB at -2 dBFS (ff_hot), and the dynamic range is 86.6 dB at ss_hot and 86.2 dB at ff_hot. At 0 dBFS the loop overloads and the SNDR falls to 49 dB. With `make overload`, the transistors return from +0.9 FS to normal operation within one cycle of the input's return to +0.5 FS at tt and ss_cold, and the model does the same.
+
+## Supply and reference currents
+
+Measured by the `power` bench at tt, after the trim (code 7), over 50 cycles with a DC input of half of full scale (-6 dBFS):
+
+| source | current |
+|---|---|
+| VDD | 166.4 uA (299.6 uW) |
+| VREFP | 2.2 uA out of the pin |
+| VREFN | 2.5 uA into the pin |
+
+The reference currents are averages of the charge that the feedback capacitors draw each cycle. Both references need a low impedance at the clock frequency, because each phase 2 draws its charge in a few nanoseconds.
 
 ## Curves
 
-The plots are drawn by `make plots` (scripts/plot.tcl and ImageMagick) from the logs of the same run.
+The plots are drawn by `make plots` (scripts/plot.tcl and ImageMagick) from the logs of the CI run, and from `make sweep` for SNDR against level.
+
+![Model output spectrum at ff_hot, the worst corner, -6 dBFS tone](plots/spectrum.png)
+
+![Model SNDR against input level at ss_hot and ff_hot](plots/sndr_level.png)
 
 ![OTA1 incremental DC gain against differential output, at the four corners](plots/ota1_gain.png)
 
 ![First-OTA tail current against trim code, at the four corners](plots/trim.png)
 
+![First-integrator settling step on the extracted core at ss_hot](plots/settle.png)
+
 ## Layout
 
-The first integrator's core (OTA1, its CMFB, the capacitor array and the switches) is drawn by layout/integ1.tcl from the kit's device cells. It is 91,682 um2 and carries 3,444 fF of extracted wiring capacitance. The capacitor array holds Cs1p and Cs1n (4 units each) and Ci1p and Ci1n (8 units each) in a common-centroid pattern inside a ring of dummies on VSS. Each summing node carries about 25 fF of wiring to VSS. The plot is drawn by `make layout-plot`.
+The first integrator's core (OTA1, its CMFB, the capacitor array and the switches) is drawn by layout/integ1.tcl from the kit's device cells. It is 91,682 um2 and carries 3,444 fF of extracted wiring capacitance. The capacitor array holds Cs1p and Cs1n (4 units each) and Ci1p and Ci1n (8 units each) in a common-centroid pattern inside a ring of dummies on VSS. Each summing node carries about 25 fF of wiring to VSS. The control logic is 39 kit cells routed by the stock flow in a core of 67.8 um square. The plot is drawn by `make layout-plot`.
 
 ![integ1 core layout](plots/integ1_layout.png)
 
 ## Trim procedure
 
 `make trim` sweeps the code from 0 to 15 on the bias bench and keeps the code whose first-OTA tail current is closest to 40 uA, the lower of two equally close codes. With 10 mismatch samples at every corner on the schematics (`make mismatch`) the trimmed tail stays within 1.9% and every step of the sweep lies between 0.89 and 1.11 of the average step. Untrimmed (code 8) the tail lies between 0.88 and 1.16 of target over the corners, so a code within half a 4% step always exists. A missing or garbled sweep stops the procedure with an error and no code.
+
+## What was not run
+
+- Only the first integrator's core is drawn and extracted. The second integrator, the comparator, the bias generator and the clock generator are simulated as schematics, and the control logic is routed but its parasitics are not extracted into the transistor runs.
+- The SNDR, the SNDR against level and the overload case in the model are model figures. ngspice's devices are silent in transient, so the model's noise is kT/C and OTA1's in-band .noise estimate. OTA2's and the comparator's noise are left out, because the loop divides them by the first integrator's gain in band.
+- The model clips its integrators at the ends of the gain walk that `ota1_gain` makes, about +-1.1 V, while the transistors' second integrator swings to 1.6 V at +0.9 FS.
+- Mismatch runs only on the comparator in CI. The trim and the swing gain were run with 10 mismatch samples outside CI on the schematics (`make mismatch`), and the overload runs only at tt and ss_cold.
+- No SNDR was simulated on transistors. The model's agreement with the transistors is shown on the first integrator's output rms at a DC input.
