@@ -1,7 +1,5 @@
 set here [file dirname [file normalize [info script]]]
-source [file join $here trim_bench.tcl]
-source [file join $here settle.tcl]
-source [file join $here waveform.tcl]
+source [file join $here settle_bench.tcl]
 source [file join $here swing_gain.tcl]
 source [file join $here margin.tcl]
 source [file join $here spectrum.tcl]
@@ -9,8 +7,6 @@ source [file join $here spectrum.tcl]
 namespace eval model {
     variable boltzmann 1.380649e-23
     variable osr 128
-    variable step_start 7.8135e-6           ;# cycle 40 of the settling step, when +FS is sampled
-    variable step_expected 0.5
     variable phase 93e-9                    ;# phase 2 from its 50% rise to phase 1's fall
 }
 
@@ -84,19 +80,15 @@ proc model::deck {folder name values} {
     return [spice::run $folder $name $body $values]
 }
 
-# The settling step of the first integrator at a trim code: {tau slew kick settle}.
+# The settling step of the first integrator at a trim code, as integ1_settle runs it: {tau slew kick settle}.
 proc model::step {folder code} {
-    variable step_start
-    variable step_expected
-    spice::run $folder settle_step [file join $spice::root benches settle_step.sp] [trim::bits $code]
-    lassign [waveform::read [file join $folder step.txt] {time vout phase2}] times vout phase2
-    set start [settle::rising $times $phase2 [expr {$::env(SIGNOFF_VDD) / 2.0}] [expr {$step_start + 50e-9}]]
-    set held [expr {$start - 5e-9}]
+    set expected $settle::expected
+    lassign [settle::run_step $folder $code] times vout start held
     return [list \
-        [settle::time_constant $times $vout $start $step_expected $held] \
-        [settle::slew_rate $times $vout $start $step_expected] \
-        [settle::kick $times $vout $start $step_expected $held] \
-        [settle::measure $times $vout $start $step_expected $held]]
+        [settle::time_constant $times $vout $start $expected $held] \
+        [settle::slew_rate $times $vout $start $expected] \
+        [settle::kick $times $vout $start $expected $held] \
+        [settle::measure $times $vout $start $expected $held]]
 }
 
 # Every parameter of the model at this corner, as a dict, with the first OTA's curve under curve1.

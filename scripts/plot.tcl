@@ -104,10 +104,8 @@ proc corner_vdd {path} {
 # The settling step of step.txt, in ns from phase 2's rise through vdd / 2 and V differential, as a dict of
 # points, held, final and settle_ns, measured as integ1_settle does.
 proc step_series {path vdd {before 20e-9} {after 200e-9}} {
-    lassign [waveform::read $path {time vout phase2}] times vout phase2
-    set start [settle::rising $times $phase2 [expr {$vdd / 2.0}] [expr {$model::step_start + 50e-9}]]
-    set held [expr {$start - 5e-9}]
-    set seconds [settle::measure $times $vout $start $model::step_expected $held]
+    lassign [settle::read_step $path $vdd] times vout start held
+    set seconds [settle::measure $times $vout $start $settle::expected $held]
     set points {}
     foreach time $times value $vout {
         if {$time >= $start - $before && $time <= $start + $after} {

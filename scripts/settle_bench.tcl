@@ -8,20 +8,29 @@ namespace eval settle {
     variable expected 0.5                   ;# 0.5 (FS - (-Vref)) differential
 }
 
-proc settle::bench {folder} {
+# The step that settle_step.sp wrote, as {times vout start held}.
+proc settle::read_step {path vdd} {
     variable step_start
-    variable expected
-    lassign [trim::search $folder] code sweep
-    set bits [trim::bits $code]
-    spice::run $folder settle_step [file join $spice::root benches settle_step.sp] $bits
-    lassign [waveform::read [file join $folder step.txt] {time vout phase2}] times vout phase2
+    lassign [waveform::read $path {time vout phase2}] times vout phase2
 
     # START AT THE 50% RISE OF PHASE 2 AT THE CORE
-    set start [settle::rising $times $phase2 [expr {$::env(SIGNOFF_VDD) / 2.0}] [expr {$step_start + 50e-9}]]
+    set start [settle::rising $times $phase2 [expr {$vdd / 2.0}] [expr {$step_start + 50e-9}]]
 
     # The held level is read 5 ns before the phase edge, ahead of phase 1's fall. The drawn core couples that
     # fall into the output up to 2 ns before phase 2 rises, and the gap between the phases is 1.7 to 3.1 ns.
-    set held [expr {$start - 5e-9}]
+    return [list $times $vout $start [expr {$start - 5e-9}]]
+}
+
+# Runs the step at a trim code and returns it as read_step does.
+proc settle::run_step {folder code} {
+    spice::run $folder settle_step [file join $spice::root benches settle_step.sp] [trim::bits $code]
+    return [settle::read_step [file join $folder step.txt] $::env(SIGNOFF_VDD)]
+}
+
+proc settle::bench {folder} {
+    variable expected
+    lassign [trim::search $folder] code sweep
+    lassign [settle::run_step $folder $code] times vout start held
     set seconds [settle::measure $times $vout $start $expected $held]
     set step [expr {[lindex $vout end] - [settle::at $times $vout $held]}]
     return [list $code $seconds $step]
