@@ -97,7 +97,7 @@ The control logic acts during every run of the whole modulator (convert, power, 
 | ss_cold | 12.1 s | 22.9 s | 24.5 s |
 | ff_hot | 11.9 s | 23.3 s | 32.4 s |
 
-The bridges of d_cosim cost nearly as much as the gates, so the long runs hold the 39 routed kit cells as transistors, and no RTL stands in the loop. convert took 324 to 348 s of CPU in this run (359 to 412 s in an earlier run of the same decks on a busier machine), close to the 6 minutes that the plan allows it, and CI stays within its 30 minutes. The kit's model of dlygate4sd3_1 stops ngspice at ss_cold, so the flow does not use that cell (`doc/notes/dlygate-ss-cold.md`).
+The bridges of d_cosim cost nearly as much as the gates, so the long runs hold the 39 routed kit cells as transistors, and no RTL stands in the loop. convert took 324 to 348 s of CPU in this run (359 to 412 s in an earlier run of the same decks on a busier machine), close to the 6 minutes allowed for it, and CI stayed within its 30 minutes in that run. The kit's model of dlygate4sd3_1 stops ngspice at ss_cold, so the flow does not use that cell (`doc/notes/dlygate-ss-cold.md`).
 
 ### CPU time
 
@@ -122,6 +122,8 @@ Each bench prints its CPU time (`cpu_s`: ngspice's own for the analog benches, w
 | trim | 4 | 34.4 to 36.8 s |
 
 The spec check of sucdelta took 774 s on 8 cores, its three planted faults 249 s, and the whole `.ci/run` 18 min 45 s.
+
+A later clean-clone `.ci/run` of 00c320f, on a slower machine, printed the same figures for every row and fault, but each bench took 2 to 3 times the CPU (convert 984 to 1065 s, model 1100 to 1177 s, sndr 242 to 265 s, ctrl_flow 96 s). Its spec check took 1964 s, its faults 567 s and the whole run 46 min, so on that machine CI runs over the 30 minutes that it aims at.
 
 Runs outside CI, recorded in doc/design_review.rst: `make overload` (the whole modulator at +0.9 FS and at -2 dBFS, 330 to 430 s a run, and the model's overload case), `make sweep` (the model's SNDR against level, about 2 minutes a corner), `make mismatch`, `make noise` and `make crossings`.
 
