@@ -18,14 +18,15 @@ rtrim3 vdd trim3 1k
 xother ibp_other ibp_other vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * CLOCKS
-* Forty periods, then P2 stays high for the gain steps. At time zero P2 is high, so .ac sees the integrating phase.
+* Sixty periods, then P2 stays high for the gain steps. At time zero P2 is high, so .ac sees the integrating phase.
+* From zero at ss_cold the bias takes about 4 us and the CMFB another 3 us to bring the output common mode in.
 .param per=195.312n
-vp1 p1_src 0 pulse(0 {vdd} 2.5n 0.2n 0.2n 93n {per} 40)
-vp1b p1b_src 0 pulse({vdd} 0 2.5n 0.2n 0.2n 93n {per} 40)
-vp2 p2_src 0 pulse({vdd} 0 0.5n 0.2n 0.2n 97.5n {per} 40)
-vp2b p2b_src 0 pulse(0 {vdd} 0.5n 0.2n 0.2n 97.5n {per} 40)
-vrst rst_src 0 pwl(0 0 1n 0 1.2n {vdd} 7872.5n {vdd} 7872.7n 0)
-vrstb rstb_src 0 pwl(0 {vdd} 1n {vdd} 1.2n 0 7872.5n 0 7872.7n {vdd})
+vp1 p1_src 0 pulse(0 {vdd} 2.5n 0.2n 0.2n 93n {per} 60)
+vp1b p1b_src 0 pulse({vdd} 0 2.5n 0.2n 0.2n 93n {per} 60)
+vp2 p2_src 0 pulse({vdd} 0 0.5n 0.2n 0.2n 97.5n {per} 60)
+vp2b p2b_src 0 pulse(0 {vdd} 0.5n 0.2n 0.2n 97.5n {per} 60)
+vrst rst_src 0 pwl(0 0 1n 0 1.2n {vdd} 11778.75n {vdd} 11778.95n 0)
+vrstb rstb_src 0 pwl(0 {vdd} 1n {vdd} 1.2n 0 11778.75n 0 11778.95n {vdd})
 rp1 p1_src p1 300
 rp1b p1b_src p1b 300
 rp2 p2_src p2 300
@@ -35,7 +36,8 @@ rrstb rstb_src rstb 300
 
 * OTA AND CMFB
 xota vdd vddt 0 gp gn outp outn cmcg ibp vbpc vbnc vcmb ota_fc
-xcmfb vdd 0 outp outn cmcs refp refn vcmb p1 p1b p2 p2b cmfb_sc
+xcmfb1 vdd 0 outp outn cmcs refp refn vcmb p1 p1b p2 p2b cmfb_sc
+xcmfb2 vdd 0 outp outn cmcs refp refn vcmb p1 p1b p2 p2b cmfb_sc
 
 * LOOP BREAKS
 * Middlebrook double injection at the OTA gates and at CMC, so both sides keep their real loading.
@@ -51,10 +53,14 @@ xcsp1 xp botp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcsp2 xp botp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcsp3 xp botp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcsp4 xp botp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcsp5 xp botp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcsp6 xp botp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcsn1 xn botn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcsn2 xn botn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcsn3 xn botn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcsn4 xn botn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcsn5 xn botn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcsn6 xn botn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcip1 xp outn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcip2 xp outn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcip3 xp outn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
@@ -63,6 +69,10 @@ xcip5 xp outn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcip6 xp outn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcip7 xp outn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcip8 xp outn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcip9 xp outn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcip10 xp outn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcip11 xp outn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcip12 xp outn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcin1 xn outp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcin2 xn outp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcin3 xn outp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
@@ -71,6 +81,10 @@ xcin5 xn outp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcin6 xn outp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcin7 xn outp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcin8 xn outp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcin9 xn outp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcin10 xn outp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcin11 xn outp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcin12 xn outp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xbotp botp inp vdd 0 vdd 0 sw_tg
 xbotn botn inn vdd 0 vdd 0 sw_tg
 xtopp xp vcmi p1 0 sw_n
@@ -79,8 +93,8 @@ cwxp xp 0 20f
 cwxn xn 0 20f
 
 * INPUT STEPS ON THE BOTTOM PLATES
-vinp inp_src 0 pwl(0 {vrefp} 8072.5n {vrefp} 8073.5n {vrefp+0.2} 9272.5n {vrefp+0.2} 9273.5n {vrefp-0.2})
-vinn inn_src 0 pwl(0 {vrefn} 8072.5n {vrefn} 8073.5n {vrefn-0.2} 9272.5n {vrefn-0.2} 9273.5n {vrefn+0.2})
+vinp inp_src 0 pwl(0 {vrefp} 11978.75n {vrefp} 11979.75n {vrefp+0.2} 13178.75n {vrefp+0.2} 13179.75n {vrefp-0.2})
+vinn inn_src 0 pwl(0 {vrefn} 11978.75n {vrefn} 11979.75n {vrefn-0.2} 13178.75n {vrefn-0.2} 13179.75n {vrefn+0.2})
 rinp inp_src inp 100
 rinn inn_src inn 100
 
@@ -163,16 +177,16 @@ wrdata cmloop.txt loop_re loop_im
 * DC GAIN IN TRANSIENT, CMFB CLOCKED
 * Starts from zero (uic) and comes up through reset, which also shows start-up. The DC paths then carry no current.
 save v(outp) v(outn) v(xp) v(xn) vtail#branch
-tran 0.5n 10472.5n 0 2n uic
+tran 0.5n 14378.75n 0 2n uic
 let vodt = v(outp) - v(outn)
 let vxdt = v(xp) - v(xn)
 let vcmt = (v(outp) + v(outn)) / 2
-meas tran vod1 find vodt at=9252.5n
-meas tran vod2 find vodt at=10452.5n
-meas tran vx1 find vxdt at=9252.5n
-meas tran vx2 find vxdt at=10452.5n
-meas tran vcm2 find vcmt at=10452.5n
-meas tran itail find vtail#branch at=10452.5n
+meas tran vod1 find vodt at=13158.75n
+meas tran vod2 find vodt at=14358.75n
+meas tran vx1 find vxdt at=13158.75n
+meas tran vx2 find vxdt at=14358.75n
+meas tran vcm2 find vcmt at=14358.75n
+meas tran itail find vtail#branch at=14358.75n
 let gain_tran = (vod2 - vod1) / (vx2 - vx1)
 let itail_ua = itail * 1e6
 set vod1 = "$&vod1"

@@ -27,7 +27,8 @@ vrstb rstb 0 {vdd}
 
 * OTA AND CMFB
 xota vdd vddt 0 gp gn outp outn cmcg ibp vbpc vbnc vcmb ota_fc
-xcmfb vdd 0 outp outn cmcs refp refn vcmb p1 p1b p2 p2b cmfb_sc
+xcmfb1 vdd 0 outp outn cmcs refp refn vcmb p1 p1b p2 p2b cmfb_sc
+xcmfb2 vdd 0 outp outn cmcs refp refn vcmb p1 p1b p2 p2b cmfb_sc
 
 * LOOP BREAKS
 * Middlebrook double injection at the OTA gates and at CMC, so both sides keep their real loading.
@@ -43,10 +44,14 @@ xcsp1 xp botp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcsp2 xp botp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcsp3 xp botp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcsp4 xp botp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcsp5 xp botp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcsp6 xp botp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcsn1 xn botn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcsn2 xn botn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcsn3 xn botn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcsn4 xn botn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcsn5 xn botn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcsn6 xn botn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcip1 xp outn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcip2 xp outn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcip3 xp outn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
@@ -55,6 +60,10 @@ xcip5 xp outn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcip6 xp outn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcip7 xp outn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcip8 xp outn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcip9 xp outn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcip10 xp outn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcip11 xp outn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcip12 xp outn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcin1 xn outp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcin2 xn outp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcin3 xn outp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
@@ -63,6 +72,10 @@ xcin5 xn outp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcin6 xn outp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcin7 xn outp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcin8 xn outp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcin9 xn outp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcin10 xn outp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcin11 xn outp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcin12 xn outp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xbotp botp inp vdd 0 vdd 0 sw_tg
 xbotn botn inn vdd 0 vdd 0 sw_tg
 xtopp xp vcmi p1 0 sw_n

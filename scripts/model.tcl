@@ -91,10 +91,9 @@ proc model::step {folder code} {
         [settle::measure $times $vout $start $expected $held]]
 }
 
-# Every parameter of the model at this corner, as a dict, with the first OTA's curve under curve1.
-proc model::parameters {folder code} {
-    variable boltzmann
-    variable osr
+# Every parameter of the model at this corner, as a dict, with the first OTA's curve under curve1. With
+# noisy 0 the noise sources stay at zero and their bench is not run.
+proc model::parameters {folder code {noisy 1}} {
     variable phase
 
     # OTA1 GAIN OVER THE SWING
@@ -133,12 +132,7 @@ proc model::parameters {folder code} {
     dict set parameters trip_up [expr {$offset + $hysteresis / 2}]
     dict set parameters trip_down [expr {$offset - $hysteresis / 2}]
 
-    # NOISE
-    # kT/C of both phases, 4kT/Cs a sample for the differential branch, and OTA1's in-band .noise estimate
-    # raised to a sample by the square root of the oversampling ratio.
-    set text [model::deck $folder ota1_noise {}]
-    set ota_noise [expr {[spice::value $text noise_uv] * 1e-6}]
-    set kelvin [expr {$::env(SIGNOFF_TEMP) + 273.15}]
+    # CAPACITORS
     set sizes {}
     foreach {name path} [list integ1 $::env(SIGNOFF_NETLIST) integ2 [file join $spice::root spice integ2.spice]] {
         lassign [model::capacitors $path $name] sampling integrating width length
@@ -151,14 +145,31 @@ proc model::parameters {folder code} {
     lassign [dict get $sizes integ1] cs1 ci1
     lassign [dict get $sizes integ2] cs2 ci2
     dict set parameters cs1 $cs1
+    dict set parameters cs2 $cs2
     dict set parameters gain1 [expr {$cs1 / $ci1}]
     dict set parameters gain2 [expr {$cs2 / $ci2}]
-    dict set parameters ota_noise $ota_noise
-    dict set parameters noise1 [expr {hypot(sqrt(4 * $boltzmann * $kelvin / $cs1), [model::sample_rms $ota_noise])}]
-    dict set parameters noise2 [expr {sqrt(4 * $boltzmann * $kelvin / $cs2)}]
+    if {$noisy} {
+        set parameters [model::noise $folder $code $parameters]
+    }
 
     dict set parameters vref [expr {$::env(SIGNOFF_VREFP) - $::env(SIGNOFF_VREFN)}]
     dict set parameters phase $phase
+    return $parameters
+}
+
+# NOISE
+# kT/C of both phases, 4kT/Cs a sample for the differential branch, and OTA1's in-band .noise estimate
+# raised to a sample by the square root of the oversampling ratio.
+proc model::noise {folder code parameters} {
+    variable boltzmann
+    set text [model::deck $folder ota1_noise {}]
+    set ota_noise [expr {[spice::value $text noise_uv] * 1e-6}]
+    set kelvin [expr {$::env(SIGNOFF_TEMP) + 273.15}]
+    set cs1 [dict get $parameters cs1]
+    set cs2 [dict get $parameters cs2]
+    dict set parameters ota_noise $ota_noise
+    dict set parameters noise1 [expr {hypot(sqrt(4 * $boltzmann * $kelvin / $cs1), [model::sample_rms $ota_noise])}]
+    dict set parameters noise2 [expr {sqrt(4 * $boltzmann * $kelvin / $cs2)}]
     return $parameters
 }
 
@@ -179,7 +190,7 @@ proc model::write_parameters {path parameters seed} {
                     puts $channel "curve1 [lindex $point 0] [lindex $point 1]"
                 }
             }
-            settle_ns - ota_noise - cs1 { }
+            settle_ns - ota_noise - cs1 - cs2 { }
             default { puts $channel "$name $value" }
         }
     }

@@ -3,7 +3,7 @@ source [file join $here spice.tcl]
 source [file join $here trim.tcl]
 
 namespace eval trim {
-    variable target_ua 40.0                ;# first-OTA tail current
+    variable target_ua 60.0                ;# first-OTA tail current
 }
 
 # Sweeps the code on the bias bench, writes the sweep, and returns {code sweep}.

@@ -3,7 +3,9 @@
 
 * AMPLIFIER
 xota VDD VDDT VSS sumn sump OUTP OUTN cmc IBP VBPC VBNC VCMB ota_fc
-xcmfb VDD VSS OUTP OUTN cmc VREFP VREFN VCMB P1 P1B P2 P2B cmfb_sc
+* Two CMFB cells keep the refresh step against CMC's gate load near that of OTA2.
+xcmfb1 VDD VSS OUTP OUTN cmc VREFP VREFN VCMB P1 P1B P2 P2B cmfb_sc
+xcmfb2 VDD VSS OUTP OUTN cmc VREFP VREFN VCMB P1 P1B P2 P2B cmfb_sc
 
 * POSITIVE BRANCH
 * Cs1p samples INP and pushes its charge into sump, whose Ci1p feeds OUTP.
@@ -14,6 +16,8 @@ xcsp1 topp botp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcsp2 topp botp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcsp3 topp botp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcsp4 topp botp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcsp5 topp botp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcsp6 topp botp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xtsp topp VCMI P1 VSS sw_n
 xtip topp sump P2 VSS sw_n
 xcip1 sump OUTP sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
@@ -24,6 +28,10 @@ xcip5 sump OUTP sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcip6 sump OUTP sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcip7 sump OUTP sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcip8 sump OUTP sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcip9 sump OUTP sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcip10 sump OUTP sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcip11 sump OUTP sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcip12 sump OUTP sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 
 * NEGATIVE BRANCH
 xinn INN botn P1D P1DB VDD VSS sw_tg
@@ -33,6 +41,8 @@ xcsn1 topn botn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcsn2 topn botn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcsn3 topn botn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcsn4 topn botn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcsn5 topn botn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcsn6 topn botn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xtsn topn VCMI P1 VSS sw_n
 xtin topn sumn P2 VSS sw_n
 xcin1 sumn OUTN sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
@@ -43,6 +53,10 @@ xcin5 sumn OUTN sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcin6 sumn OUTN sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcin7 sumn OUTN sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcin8 sumn OUTN sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcin9 sumn OUTN sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcin10 sumn OUTN sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcin11 sumn OUTN sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcin12 sumn OUTN sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 
 * RESET
 * Summing nodes go to VCMI, not across Ci, so the input pair keeps its headroom.
