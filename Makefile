@@ -51,8 +51,8 @@ trim: netlists layout
 switches: netlists
 	$(SIM) switches --corner ss_cold,ff_hot -j 2
 
-noise: netlists
-	$(SIM) ota1_noise --corner ss_hot,ff_hot -j 2
+noise: netlists layout
+	$(SIM) ota1_noise --corner tt,ss_cold,ss_hot,ff_hot -j 4
 
 overload: netlists layout ctrl
 	$(SIM) overload overload_dc overload_model --corner tt,ss_cold -j 2

@@ -49,6 +49,7 @@ vtc cmcg cmcs dc 0 ac 0
 itc 0 cmcs dc 0 ac 0
 
 * INTEGRATING-PHASE NETWORK
+xcdo1 outp outn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcsp1 xp botp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcsp2 xp botp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcsp3 xp botp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1

@@ -1,4 +1,4 @@
-first integrator OTA noise in its integrating phase, .noise estimate
+first integrator noise in its integrating phase, .noise estimate; scripts/noise.tcl adds the analyses
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
@@ -8,12 +8,16 @@ rrefp refp_src refp 50
 vrefn refn_src 0 {vrefn}
 rrefn refn_src refn 50
 
-* BIAS AT CODE 8
+* BIAS AT THE TRIMMED CODE
 xbias vdd 0 refn trim0 trim1 trim2 trim3 ibp ibp_other vbpc vbnc vcmi vcmb bias
-rtrim0 trim0 0 1k
-rtrim1 trim1 0 1k
-rtrim2 trim2 0 1k
-rtrim3 vdd trim3 1k
+vb0 b0 0 {vdd*bit0}
+vb1 b1 0 {vdd*bit1}
+vb2 b2 0 {vdd*bit2}
+vb3 b3 0 {vdd*bit3}
+rb0 b0 trim0 1k
+rb1 b1 trim1 1k
+rb2 b2 trim2 1k
+rb3 b3 trim3 1k
 * diode of the other OTA
 xother ibp_other ibp_other vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
@@ -40,18 +44,21 @@ vtc cmcg cmcs dc 0 ac 0
 itc 0 cmcs dc 0 ac 0
 
 * INTEGRATING-PHASE NETWORK
-xcsp1 xp botp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-xcsp2 xp botp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-xcsp3 xp botp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-xcsp4 xp botp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-xcsp5 xp botp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-xcsp6 xp botp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-xcsn1 xn botn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-xcsn2 xn botn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-xcsn3 xn botn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-xcsn4 xn botn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-xcsn5 xn botn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-xcsn6 xn botn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+* As integ1 holds it in phase 2: each Cs1 bottom plate on its reference through the closed gate, the input
+* and other reference gates open, the top plate on the summing node through the P2 switch.
+xcdo1 outp outn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcsp1 topp botp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcsp2 topp botp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcsp3 topp botp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcsp4 topp botp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcsp5 topp botp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcsp6 topp botp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcsn1 topn botn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcsn2 topn botn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcsn3 topn botn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcsn4 topn botn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcsn5 topn botn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+xcsn6 topn botn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcip1 xp outn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcip2 xp outn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcip3 xp outn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
@@ -76,34 +83,54 @@ xcin9 xn outp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcin10 xn outp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcin11 xn outp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcin12 xn outp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-xbotp botp inp vdd 0 vdd 0 sw_tg
-xbotn botn inn vdd 0 vdd 0 sw_tg
-xtopp xp vcmi p1 0 sw_n
-xtopn xn vcmi p1 0 sw_n
+xrefp botp refp_bot vdd 0 vdd 0 sw_tg
+xrefn botn refn_bot vdd 0 vdd 0 sw_tg
+xoffp botp refn_bot 0 vdd vdd 0 sw_tg
+xoffn botn refp_bot 0 vdd vdd 0 sw_tg
+xinp botp vinp 0 vdd vdd 0 sw_tg
+xinn botn vinn 0 vdd vdd 0 sw_tg
+xtip topp xp p2 0 sw_n
+xtin topn xn p2 0 sw_n
+xtsp topp vcmi p1 0 sw_n
+xtsn topn vcmi p1 0 sw_n
 cwxp xp 0 20f
 cwxn xn 0 20f
 
-* INPUT STEPS ON THE BOTTOM PLATES
-vinp inp_src 0 {vrefp}
-vinn inn_src 0 {vrefn}
-rinp inp_src inp 100
-rinn inn_src inn 100
+* REFERENCES AND INPUT AT THE PINS
+vrbp refp_bsrc 0 {vrefp}
+vrbn refn_bsrc 0 {vrefn}
+rrbp refp_bsrc refp_bot 100
+rrbn refn_bsrc refn_bot 100
+vinp vinp_src 0 {vcm}
+vinn vinn_src 0 {vcm}
+rinp vinp_src vinp 100
+rinn vinn_src vinn 100
 
-* RESET
+* RESET, OPEN
 xrstp xp vcmi rst 0 sw_n
 xrstn xn vcmi rst 0 sw_n
 xrsto outp outn rst rstb vdd 0 sw_tg
 
-* NEXT-STAGE LOAD
-xldp outp c2tp vdd 0 vdd 0 sw_tg
-xldn outn c2tn vdd 0 vdd 0 sw_tg
+* NEXT STAGE
+* integ2 samples on phase 1, so in phase 2 its input gates are open and only their junctions load the outputs.
+xldp outp c2tp 0 vdd vdd 0 sw_tg
+xldn outn c2tn 0 vdd vdd 0 sw_tg
 xc2p c2bp c2tp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xc2n c2bn c2tn sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-xc2sp c2bp vcmi vdd 0 sw_n
-xc2sn c2bn vcmi vdd 0 sw_n
+xc2sp c2bp vcmi p1 0 sw_n
+xc2sn c2bn vcmi p1 0 sw_n
 * wiring estimate
 cwop outp 0 50f
 cwon outn 0 50f
+
+* VOLTAGE ACROSS THE SAMPLING CAPACITORS
+* Noiseless, into a noiseless load
+eap ap 0 topp botp 1
+ean an 0 topn botn 1
+eacross across 0 ap an 1
+rap ap 0 1g noisy=0
+ran an 0 1g noisy=0
+racross across 0 1g noisy=0
 
 * BENCH-ONLY DC PATHS
 * The summing nodes and CMC have no DC path. Each gets an integrating current source that holds it at DC
@@ -122,38 +149,3 @@ rscm scm 0 1e15 noisy=0
 bixp 0 xp i = 1n * v(sxp)
 bixn 0 xn i = 1n * v(sxn)
 bicm 0 cmcs i = 1n * v(scm)
-
-.control
-* Sparse solver, because KLU breaks .noise
-option sparse
-
-* INPUT-REFERRED NOISE, 20 HZ TO 20 KHZ
-* Referred to the series source at one OTA gate, which equals the differential input noise.
-noise v(outp,outn) vtp dec 20 20 20k 1
-setplot noise2
-
-* DEVICE GROUPS
-let pair = sqrt(inoise_total.m.xota.xm16.msky130_fd_pr__pfet_01v8_lvt^2 + inoise_total.m.xota.xm17.msky130_fd_pr__pfet_01v8_lvt^2) * 1e6
-let tail = sqrt(inoise_total.m.xota.xm2.msky130_fd_pr__pfet_01v8^2 + inoise_total.m.xota.xm3.msky130_fd_pr__pfet_01v8^2 + inoise_total.m.xota.xm4.msky130_fd_pr__pfet_01v8^2 + inoise_total.m.xota.xm5.msky130_fd_pr__pfet_01v8^2) * 1e6
-let sinks = sqrt(inoise_total.m.xota.xm18.msky130_fd_pr__nfet_01v8^2 + inoise_total.m.xota.xm19.msky130_fd_pr__nfet_01v8^2 + inoise_total.m.xota.xm20.msky130_fd_pr__nfet_01v8^2 + inoise_total.m.xota.xm21.msky130_fd_pr__nfet_01v8^2) * 1e6
-let ncasc = sqrt(inoise_total.m.xota.xm14.msky130_fd_pr__nfet_01v8^2 + inoise_total.m.xota.xm15.msky130_fd_pr__nfet_01v8^2) * 1e6
-let psrc = sqrt(inoise_total.m.xota.xm6.msky130_fd_pr__pfet_01v8^2 + inoise_total.m.xota.xm7.msky130_fd_pr__pfet_01v8^2 + inoise_total.m.xota.xm8.msky130_fd_pr__pfet_01v8^2 + inoise_total.m.xota.xm9.msky130_fd_pr__pfet_01v8^2 + inoise_total.m.xota.xm10.msky130_fd_pr__pfet_01v8^2 + inoise_total.m.xota.xm11.msky130_fd_pr__pfet_01v8^2) * 1e6
-let pcasc = sqrt(inoise_total.m.xota.xm12.msky130_fd_pr__pfet_01v8^2 + inoise_total.m.xota.xm13.msky130_fd_pr__pfet_01v8^2) * 1e6
-* flicker of the OTA devices alone
-let flicker = sqrt(inoise_total.m.xota.xm16.msky130_fd_pr__pfet_01v8_lvt.1overf^2 + inoise_total.m.xota.xm17.msky130_fd_pr__pfet_01v8_lvt.1overf^2 + inoise_total.m.xota.xm2.msky130_fd_pr__pfet_01v8.1overf^2 + inoise_total.m.xota.xm3.msky130_fd_pr__pfet_01v8.1overf^2 + inoise_total.m.xota.xm4.msky130_fd_pr__pfet_01v8.1overf^2 + inoise_total.m.xota.xm5.msky130_fd_pr__pfet_01v8.1overf^2 + inoise_total.m.xota.xm18.msky130_fd_pr__nfet_01v8.1overf^2 + inoise_total.m.xota.xm19.msky130_fd_pr__nfet_01v8.1overf^2 + inoise_total.m.xota.xm20.msky130_fd_pr__nfet_01v8.1overf^2 + inoise_total.m.xota.xm21.msky130_fd_pr__nfet_01v8.1overf^2 + inoise_total.m.xota.xm14.msky130_fd_pr__nfet_01v8.1overf^2 + inoise_total.m.xota.xm15.msky130_fd_pr__nfet_01v8.1overf^2 + inoise_total.m.xota.xm6.msky130_fd_pr__pfet_01v8.1overf^2 + inoise_total.m.xota.xm7.msky130_fd_pr__pfet_01v8.1overf^2 + inoise_total.m.xota.xm8.msky130_fd_pr__pfet_01v8.1overf^2 + inoise_total.m.xota.xm9.msky130_fd_pr__pfet_01v8.1overf^2 + inoise_total.m.xota.xm10.msky130_fd_pr__pfet_01v8.1overf^2 + inoise_total.m.xota.xm11.msky130_fd_pr__pfet_01v8.1overf^2 + inoise_total.m.xota.xm12.msky130_fd_pr__pfet_01v8.1overf^2 + inoise_total.m.xota.xm13.msky130_fd_pr__pfet_01v8.1overf^2 + inoise_total.m.xota.xm1.msky130_fd_pr__pfet_01v8.1overf^2) * 1e6
-let total = inoise_total * 1e6
-* bias: the IBP diode, the bias cell, the CMFB and the switches, as what the OTA groups leave
-let bias = sqrt(total^2 - pair^2 - tail^2 - sinks^2 - ncasc^2 - psrc^2 - pcasc^2)
-
-echo "noise_uv = $&total"
-echo "noise_flicker_uv = $&flicker"
-echo "noise_pair_uv = $&pair"
-echo "noise_tail_uv = $&tail"
-echo "noise_sinks_uv = $&sinks"
-echo "noise_ncasc_uv = $&ncasc"
-echo "noise_psrc_uv = $&psrc"
-echo "noise_pcasc_uv = $&pcasc"
-echo "noise_bias_uv = $&bias"
-shell tclsh $ROOT/scripts/cpu_time.tcl
-.endc
-.end

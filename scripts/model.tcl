@@ -3,10 +3,9 @@ source [file join $here settle_bench.tcl]
 source [file join $here swing_gain.tcl]
 source [file join $here margin.tcl]
 source [file join $here spectrum.tcl]
+source [file join $here noise.tcl]
 
 namespace eval model {
-    variable boltzmann 1.380649e-23
-    variable osr 128
     variable phase 93e-9                    ;# phase 2 from its 50% rise to phase 1's fall
 }
 
@@ -133,17 +132,7 @@ proc model::parameters {folder code {noisy 1}} {
     dict set parameters trip_down [expr {$offset - $hysteresis / 2}]
 
     # CAPACITORS
-    set sizes {}
-    foreach {name path} [list integ1 $::env(SIGNOFF_NETLIST) integ2 [file join $spice::root spice integ2.spice]] {
-        lassign [model::capacitors $path $name] sampling integrating width length
-        set text [spice::run $folder mim_$name [file join $spice::root benches mim_unit.sp] [list width $width length $length]]
-        set unit [spice::value $text unit_f]
-        set cs [expr {$unit * ([dict get $sampling p] + [dict get $sampling n]) / 2.0}]
-        set ci [expr {$unit * ([dict get $integrating p] + [dict get $integrating n]) / 2.0}]
-        dict set sizes $name [list $cs $ci]
-    }
-    lassign [dict get $sizes integ1] cs1 ci1
-    lassign [dict get $sizes integ2] cs2 ci2
+    lassign [model::capacitance $folder] cs1 ci1 cs2 ci2
     dict set parameters cs1 $cs1
     dict set parameters cs2 $cs2
     dict set parameters gain1 [expr {$cs1 / $ci1}]
@@ -157,26 +146,37 @@ proc model::parameters {folder code {noisy 1}} {
     return $parameters
 }
 
+# Cs and Ci of both integrators in F, each the average of its two sides, from the netlist's units.
+proc model::capacitance {folder} {
+    set sizes {}
+    foreach {name path} [list integ1 $::env(SIGNOFF_NETLIST) integ2 [file join $spice::root spice integ2.spice]] {
+        lassign [model::capacitors $path $name] sampling integrating width length
+        set text [spice::run $folder mim_$name [file join $spice::root benches mim_unit.sp] [list width $width length $length]]
+        set unit [spice::value $text unit_f]
+        lappend sizes [expr {$unit * ([dict get $sampling p] + [dict get $sampling n]) / 2.0}]
+        lappend sizes [expr {$unit * ([dict get $integrating p] + [dict get $integrating n]) / 2.0}]
+    }
+    return $sizes
+}
+
 # NOISE
-# kT/C of both phases, 4kT/Cs a sample for the differential branch, and OTA1's in-band .noise estimate
-# raised to a sample by the square root of the oversampling ratio.
+# Every part of the first integrator's noise as held a sample, referred to the input, from the .noise
+# estimates of OTA1's integrating-phase network at the trim code.
 proc model::noise {folder code parameters} {
-    variable boltzmann
-    set text [model::deck $folder ota1_noise {}]
-    set ota_noise [expr {[spice::value $text noise_uv] * 1e-6}]
     set kelvin [expr {$::env(SIGNOFF_TEMP) + 273.15}]
-    set cs1 [dict get $parameters cs1]
-    set cs2 [dict get $parameters cs2]
-    dict set parameters ota_noise $ota_noise
-    dict set parameters noise1 [expr {hypot(sqrt(4 * $boltzmann * $kelvin / $cs1), [model::sample_rms $ota_noise])}]
-    dict set parameters noise2 [expr {sqrt(4 * $boltzmann * $kelvin / $cs2)}]
+    lassign [noise::measure $folder $code] inband sampled
+    set budget [noise::budget $inband $sampled [dict get $parameters cs1] $kelvin]
+    dict set parameters budget $budget
+    dict set parameters noise1 [dict get $budget sample]
+    # The second integrator's noise is shaped to first order before it reaches the band. Both of its phases
+    # are counted as kT/C, and the bench prints its share in band.
+    dict set parameters noise2 [expr {sqrt(4 * $noise::boltzmann * $kelvin / [dict get $parameters cs2])}]
     return $parameters
 }
 
 # The rms a sample of a white noise whose in-band rms is given.
 proc model::sample_rms {in_band} {
-    variable osr
-    return [expr {$in_band * sqrt($osr)}]
+    return [expr {$in_band * sqrt($noise::osr)}]
 }
 
 # MODEL RUNS
@@ -190,7 +190,7 @@ proc model::write_parameters {path parameters seed} {
                     puts $channel "curve1 [lindex $point 0] [lindex $point 1]"
                 }
             }
-            settle_ns - ota_noise - cs1 - cs2 { }
+            settle_ns - budget - cs1 - cs2 { }
             default { puts $channel "$name $value" }
         }
     }

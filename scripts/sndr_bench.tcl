@@ -61,7 +61,18 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     puts [format "trip_down_mv = %.3f" [expr {[dict get $parameters trip_down] * 1e3}]]
     puts [format "cs1_pf = %.4f" [expr {[dict get $parameters cs1] * 1e12}]]
     puts [format "gain1 = %.5f" [dict get $parameters gain1]]
-    puts [format "ota1_noise_uv = %.3f" [expr {[dict get $parameters ota_noise] * 1e6}]]
+    # IN-BAND NOISE
+    # Each part a sample divided by the square root of the oversampling ratio, from .noise estimates.
+    # The second integrator's share is its noise a sample through the first-order shaping that it sees,
+    # referred to the input through the first integrator's gain.
+    set budget [dict get $parameters budget]
+    foreach part {phase1 phase2 ota_thermal switches rest flicker sample} {
+        puts [format "noise_%s_inband_uv = %.3f" $part [expr {[dict get $budget ${part}_inband] * 1e6}]]
+    }
+    set shaping [expr {acos(-1) / sqrt(3 * $noise::osr ** 3)}]
+    set integ2 [expr {[dict get $parameters noise2] * $shaping / [dict get $parameters gain1]}]
+    puts [format "noise_integ2_inband_uv = %.3f" [expr {$integ2 * 1e6}]]
+    puts [format "noise_inband_uv = %.3f" [expr {hypot([dict get $budget sample_inband], $integ2) * 1e6}]]
     puts [format "noise1_uv_per_sample = %.2f" [expr {[dict get $parameters noise1] * 1e6}]]
     puts [format "signal_dbfs = %.3f" [dict get $figures signal_dbfs]]
     puts "the SNDR below is a model figure; its noise is a .noise estimate"

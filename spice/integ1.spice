@@ -3,9 +3,14 @@
 
 * AMPLIFIER
 xota VDD VDDT VSS sumn sump OUTP OUTN cmc IBP VBPC VBNC VCMB ota_fc
-* Two CMFB cells keep the refresh step against CMC's gate load near that of OTA2.
+* Two CMFB cells double the refresh against CMC's gate load, so the common mode settles within start-up.
 xcmfb1 VDD VSS OUTP OUTN cmc VREFP VREFN VCMB P1 P1B P2 P2B cmfb_sc
 xcmfb2 VDD VSS OUTP OUTN cmc VREFP VREFN VCMB P1 P1B P2 P2B cmfb_sc
+
+* NOISE BANDWIDTH
+* One unit across the outputs narrows the closed-loop band that phase 2 holds on Cs1. It spends
+* settling margin for about 1 dB less of the OTA's sampled noise.
+xcdo1 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 
 * POSITIVE BRANCH
 * Cs1p samples INP and pushes its charge into sump, whose Ci1p feeds OUTP.
