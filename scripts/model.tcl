@@ -160,23 +160,17 @@ proc model::capacitance {folder} {
 }
 
 # NOISE
-# Every part of the first integrator's noise as held a sample, referred to the input, from the .noise
-# estimates of OTA1's integrating-phase network at the trim code.
+# Every part of each integrator's noise as held a sample, referred to its input, from the .noise estimates
+# of its integrating-phase network at the trim code.
 proc model::noise {folder code parameters} {
     set kelvin [expr {$::env(SIGNOFF_TEMP) + 273.15}]
-    lassign [noise::measure $folder $code] inband sampled
-    set budget [noise::budget $inband $sampled [dict get $parameters cs1] $kelvin]
-    dict set parameters budget $budget
-    dict set parameters noise1 [dict get $budget sample]
-    # The second integrator's noise is shaped to first order before it reaches the band. Both of its phases
-    # are counted as kT/C, and the bench prints its share in band.
-    dict set parameters noise2 [expr {sqrt(4 * $noise::boltzmann * $kelvin / [dict get $parameters cs2])}]
+    foreach {integrator deck cs} [list 1 ota1_noise cs1 2 ota2_noise cs2] {
+        lassign [noise::measure $folder $code $deck] inband sampled
+        set budget [noise::budget $inband $sampled [dict get $parameters $cs] $kelvin]
+        dict set parameters budget$integrator $budget
+        dict set parameters noise$integrator [dict get $budget sample]
+    }
     return $parameters
-}
-
-# The rms a sample of a white noise whose in-band rms is given.
-proc model::sample_rms {in_band} {
-    return [expr {$in_band * sqrt($noise::osr)}]
 }
 
 # MODEL RUNS
@@ -190,7 +184,7 @@ proc model::write_parameters {path parameters seed} {
                     puts $channel "curve1 [lindex $point 0] [lindex $point 1]"
                 }
             }
-            settle_ns - budget - cs1 - cs2 { }
+            settle_ns - budget1 - budget2 - cs1 - cs2 { }
             default { puts $channel "$name $value" }
         }
     }

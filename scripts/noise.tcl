@@ -118,15 +118,15 @@ proc noise::parts {entries prefix switches} {
     return $result
 }
 
-# OTA1 AT A TRIM CODE
-# Runs the integrating-phase network of benches/ota1_noise.sp and returns {inband sampled}, each split as
-# noise::parts does: in band the input-referred noise from 20 Hz to 20 kHz, and sampled the differential
-# voltage across Cs1 from 20 Hz to 10 GHz.
-proc noise::measure {folder code} {
-    set channel [open [file join $spice::root benches ota1_noise.sp]]
+# AN INTEGRATOR AT A TRIM CODE
+# Runs the integrating-phase network of a deck (ota1_noise or ota2_noise) and returns {inband sampled},
+# each split as noise::parts does: in band the input-referred noise from 20 Hz to 20 kHz, and sampled the
+# differential voltage across Cs from 20 Hz to 10 GHz.
+proc noise::measure {folder code {deck ota1_noise}} {
+    set channel [open [file join $spice::root benches $deck.sp]]
     set lines [split [read $channel] "\n"]
     close $channel
-    set body [file join $folder ota1_noise.network]
+    set body [file join $folder $deck.network]
     set channel [open $body w]
     puts $channel [join [lrange $lines 1 end] "\n"]
     close $channel
@@ -135,26 +135,33 @@ proc noise::measure {folder code} {
         {inband v(outp,outn) vtp 20 20k}
         {sampled v(across) vtp 20 10g}
     }
-    set text [noise::run $folder ota1_noise $body [trim::bits $code] $analyses]
+    set text [noise::run $folder $deck $body [trim::bits $code] $analyses]
     set inband [noise::parts [noise::section $text inband] inoise_total {}]
     set sampled [noise::parts [noise::section $text sampled] onoise_total {xtip xtin xrefp xrefn xoffp xoffn xinp xinn}]
     return [list $inband $sampled]
 }
 
+# The rms a sample of a white noise whose in-band rms is given, since a sample's noise aliases evenly
+# over the band.
+proc noise::sample_rms {in_band} {
+    variable osr
+    return [expr {$in_band * sqrt($osr)}]
+}
+
 # INPUT-REFERRED NOISE A SAMPLE
-# Phase 1 holds 2kT/Cs1 across the pair of sampling capacitors. Phase 2 holds the variance across them
+# Phase 1 holds 2kT/Cs across the pair of sampling capacitors. Phase 2 holds the variance across them
 # without the OTA's flicker, which is counted instead from its in-band density, raised to a sample by the
 # square root of the oversampling ratio. Each part is given a sample and in band, in V rms.
-proc noise::budget {inband sampled cs1 kelvin} {
+proc noise::budget {inband sampled cs kelvin} {
     variable boltzmann
     variable osr
-    if {$cs1 <= 0 || $kelvin <= 0} {
-        error "noise: no budget for Cs1 of $cs1 F at $kelvin K"
+    if {$cs <= 0 || $kelvin <= 0} {
+        error "noise: no budget for Cs of $cs F at $kelvin K"
     }
-    set phase1 [expr {sqrt(2 * $boltzmann * $kelvin / $cs1)}]
+    set phase1 [expr {sqrt(2 * $boltzmann * $kelvin / $cs)}]
     set total [dict get $sampled total]
     set phase2 [expr {sqrt($total ** 2 - [dict get $sampled ota_flicker] ** 2)}]
-    set flicker [expr {[dict get $inband ota_flicker] * sqrt($osr)}]
+    set flicker [noise::sample_rms [dict get $inband ota_flicker]]
     set sample [expr {sqrt($phase1 ** 2 + $phase2 ** 2 + $flicker ** 2)}]
     set budget [dict create phase1 $phase1 phase2 $phase2 flicker $flicker sample $sample]
     foreach part {phase1 phase2 flicker sample} {
@@ -164,4 +171,15 @@ proc noise::budget {inband sampled cs1 kelvin} {
         dict set budget ${part}_inband [expr {[dict get $sampled $part] / sqrt($osr)}]
     }
     return $budget
+}
+
+# The in-band share, referred to the modulator's input, of a white noise a sample at the second integrator's
+# input. The first integrator's gain g1 refers it back, and its first-order shaping (1 - 1/z) leaves
+# pi^2 / (3 OSR^3) of its power in band.
+proc noise::integ2_inband {sample gain1} {
+    variable osr
+    if {$gain1 <= 0} {
+        error "noise: a first-integrator gain of $gain1"
+    }
+    return [expr {$sample * acos(-1) / sqrt(3 * $osr ** 3) / $gain1}]
 }

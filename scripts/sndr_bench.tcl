@@ -62,18 +62,18 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     puts [format "cs1_pf = %.4f" [expr {[dict get $parameters cs1] * 1e12}]]
     puts [format "gain1 = %.5f" [dict get $parameters gain1]]
     # IN-BAND NOISE
-    # Each part a sample divided by the square root of the oversampling ratio, from .noise estimates.
-    # The second integrator's share is its noise a sample through the first-order shaping that it sees,
-    # referred to the input through the first integrator's gain.
-    set budget [dict get $parameters budget]
+    # Each part of the first integrator's noise a sample, divided by the square root of the oversampling
+    # ratio. The second integrator's noise a sample is shaped to first order before it reaches the band,
+    # and is referred to the input through the first integrator's gain.
+    set budget [dict get $parameters budget1]
     foreach part {phase1 phase2 ota_thermal switches rest flicker sample} {
         puts [format "noise_%s_inband_uv = %.3f" $part [expr {[dict get $budget ${part}_inband] * 1e6}]]
     }
-    set shaping [expr {acos(-1) / sqrt(3 * $noise::osr ** 3)}]
-    set integ2 [expr {[dict get $parameters noise2] * $shaping / [dict get $parameters gain1]}]
+    set integ2 [noise::integ2_inband [dict get $parameters noise2] [dict get $parameters gain1]]
     puts [format "noise_integ2_inband_uv = %.3f" [expr {$integ2 * 1e6}]]
     puts [format "noise_inband_uv = %.3f" [expr {hypot([dict get $budget sample_inband], $integ2) * 1e6}]]
     puts [format "noise1_uv_per_sample = %.2f" [expr {[dict get $parameters noise1] * 1e6}]]
+    puts [format "noise2_uv_per_sample = %.2f" [expr {[dict get $parameters noise2] * 1e6}]]
     puts [format "signal_dbfs = %.3f" [dict get $figures signal_dbfs]]
     puts "the SNDR below is a model figure; its noise is a .noise estimate"
     puts [format "sndr_db = %.3f" [dict get $figures sndr_db]]

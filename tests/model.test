@@ -25,7 +25,7 @@ test model-capacitors-missing {a missing netlist fails} -body {
 
 # NOISE A SAMPLE
 test model-sample-rms {11.2 uV in band is 126.7 uV a sample at OSR 128} -body {
-    format %.1f [expr {1e6 * [model::sample_rms 11.2e-6]}]
+    format %.1f [expr {1e6 * [noise::sample_rms 11.2e-6]}]
 } -result 126.7
 
 # The model and the noise testbench are built as the benches build the model.
@@ -34,7 +34,7 @@ set noise_binary [model::build $work model_noise_tb [list [file join $cases mode
 
 test model-noise-in-band {the injected sequence of 126.7 uV a sample reads 11.2 uV in band, within 5%} -body {
     set record [file join $work noise.record]
-    set sigma [model::sample_rms 11.2e-6]
+    set sigma [noise::sample_rms 11.2e-6]
     exec $noise_binary +sigma=$sigma +count=65536 +out=$record
     set in_band [spectrum::inband_rms [spectrum::read_record $record v1] 5.12e6 20e3]
     expr {abs($in_band / 11.2e-6 - 1) < 0.05}

@@ -77,6 +77,18 @@ test noise-budget-no-capacitor {a Cs1 of zero fails} -body {
     noise::budget {ota_flicker 0} {total 0 ota_flicker 0 ota_thermal 0 switches 0 rest 0} 0 300.0
 } -returnCodes error -match glob -result {*no budget*}
 
+test noise-integ2 {1 mV a sample behind a gain of one half reads 2.5 uV in band at OSR 128} -body {
+    format %.3f [expr {[noise::integ2_inband 1e-3 0.5] * 1e6}]
+} -result 2.505
+
+test noise-integ2-gain {the first integrator's gain divides, it does not multiply} -body {
+    expr {[noise::integ2_inband 1e-3 0.25] > [noise::integ2_inband 1e-3 0.5]}
+} -result 1
+
+test noise-integ2-no-gain {a gain of zero fails} -body {
+    noise::integ2_inband 1e-3 0
+} -returnCodes error -match glob -result {*gain of 0*}
+
 # THE METHOD ON NETWORKS OF KNOWN VARIANCE
 # kT at ngspice's default 27 C
 set kt [expr {1.380649e-23 * 300.15}]

@@ -49,3 +49,27 @@ ota1_gain took the lowest gain over interval centres inside +-0.85 V. Those cent
 
 With the true end-of-swing gain, the cascodes were the first devices to leave saturation at +-0.85 V, while the sinks and sources kept 0.12 to 0.16 V above their saturation voltage. The cascodes were widened (PMOS 120, NMOS 60), the triode replicas in bias that set the source and sink headroom were widened (PMOS 3.0 um, NMOS 2.0 um) to give the cascodes the room, and the cascode replicas followed. A first try with the NMOS triode at 3.0 um left the sinks 15 to 35 mV from triode and cost 6 dB of gain at mid-swing, so it was backed off. The lowest gain over the swing on the schematic is now 57.1 dB at ff_hot and 56.4 dB at the fast, hot crossing at 1.7 V.
 
+
+## Noise as phase 2 holds it
+
+The in-band figure above counted only what OTA1 puts between 20 Hz and 20 kHz, and the model raised it to a sample by the square root of the oversampling ratio. That is right for flicker and wrong for the white floor, which reaches the closed-loop corner near 25 MHz and is held on Cs1 whole when the phase 2 switch opens. `ota1_noise` now runs a second .noise of the differential voltage across the sampling capacitors, from 20 Hz to 10 GHz, in integ1's phase 2 network (top plate on the summing node through its switch, bottom plate on its reference, integ2's input gates open). The model takes 2kT/Cs1 for phase 1, that variance less the OTA's flicker for phase 2, and OTA1's in-band flicker times the square root of 128. The method gives kT/C within 0.6% on a resistor and capacitor, and the variance of a white source through one pole within 0.6% (`tests/noise.test`).
+
+Counted this way, the first circuit (Cs1 1 pF, tail 40 uA) left the 78 dB row with no margin at ff_hot. We aimed at 79.5 dB at every corner, which allows 15.6 uV of in-band noise beside the loop's own. Three attempts were made on the schematic. Each noise run held code 8 at tt and 5 at ff_hot, as the trim picks there. At the ss corners the first two held codes 10 and 11, one below what the trim picks for the 60 uA tail, and the third held the trimmed codes 11 and 12. The "estimate" column uses the noise network's in-band total with the 8.4 uV of quantization and distortion that the model's loop showed at ff_hot in attempt 3. All noise figures are .noise estimates.
+
+| attempt | change | sampled across Cs1, ss_hot / ff_hot | OTA share, ss_hot / ff_hot | settling, ss_hot / ff_hot (schematic) | SNDR at ff_hot |
+|---|---|---|---|---|---|
+| 1 | Cs1 and Ci1 raised to 1.5 and 3 pF (6 and 12 units), OTA1 widened by 1.5 at the same densities, tail 60 uA | 149.6 / 174.8 uV | 142.7 / 167.4 uV | 52.2 / 49.1 ns | 78.9 dB, estimate |
+| 2 | as 1, with the folding current cut from 0.75 to 0.55 of the tail (sources 3 x 160.6/6 a side, sinks 160.6/12 and 88.2/8) | 139.7 / 163.2 uV | 132.3 / 155.4 uV | 60.6 / 51.0 ns | 79.3 dB, estimate |
+| 3 | as 2, with one 0.25 pF unit across the outputs | 123.3 / 143.5 uV | 113.7 / 133.0 uV | 66.6 / 60.1 ns | 79.9 dB, model (`sndr`) |
+
+The folding branch is most of the OTA's noise in every attempt. At ff_hot in attempt 3 the sinks give 99 uV, the PMOS sources 51 uV and the NMOS cascodes 51 uV, against 45 uV from the input pair. Each sink half puts out about 1.5 times the noise current of an input device at the same current, so the sinks' power is five times the pair's. Lowering the folding current helps only in proportion, because the cascode current must stay above half the tail, or the NMOS cascode cuts off while slewing (at 0.55 it keeps 10% of margin).
+
+The unit across the outputs narrows the closed-loop band that phase 2 samples. A unit between the outputs loads each side with twice its value for the differential mode, so it costs no common-mode margin. It spends 6 to 9 ns of the settling margin for 1.3 dB less OTA noise. Two units gave 130.7 uV at ff_hot. They were not taken, because one unit already costs 6 to 9 ns and the drawn core's wiring adds more.
+
+Raising the capacitors further was not tried. The plan's estimate for twice the first circuit's capacitors, with the tail scaled for settling, is about 440 uW at tt, within 10 uW of the 450 uW row.
+
+The design keeps attempt 3. The sampled noise at every corner is in the README, from `make noise`.
+
+The second integrator's noise (`ota2_noise`, the same method on OTA2's network with Cs2 of 0.25 pF) is 366 to 464 uV a sample. Its first-order shaping leaves pi^2 / (3 x 128^3) of its power in band, referred to the input through the first integrator's gain of one half, which gives 0.9 to 1.2 uV in band. That adds 0.02 dB, so Cs2 and Ci2 stay as they are. The model injects it anyway.
+
+Chopping OTA1 would remove its flicker, 5.6 to 5.8 uV of the 13.7 to 15.9 uV in band, and leave 12.5 to 14.8 uV. That is about 1 dB, so chopping alone would not reach the 82 dB stretch row.
