@@ -146,9 +146,88 @@ Review of the plan for the layout, the model and the logic
    * - D5: the noise fix could not reach its flicker share
      - serious
      - the 4 uV flicker share is an aim. The 10 uV total came from longer PMOS sources, a larger VCMB half of
-       each sink and a wider input pair, with Cs1 at 1 pF
+       each sink and a wider input pair, with Cs1 at 1 pF. Corrected by S1 below: that total counted OTA1's
+       white floor only in band, and a larger Cs1 does lower the OTA's sampled noise
      - ``make noise`` (8.4 uV at ss_hot, 8.1 uV at ff_hot, flicker 7.2 uV); ``integ1_settle`` on the
        extracted core
+
+Review of the first signed-off release
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - S1: the model raised OTA1's 20 Hz to 20 kHz noise to a sample by the square root of the oversampling
+       ratio, but the white floor reaches the closed-loop corner near 25 MHz and is held on Cs1 whole. Across
+       Cs1 the OTA gave 133 to 172 uV a sample against the 86 to 94 uV that the model injected, and an ideal
+       loop with that noise gave about 78.0 dB at ff_hot
+     - serious
+     - ``ota1_noise`` adds a .noise of the voltage across Cs1 from 20 Hz to 10 GHz in integ1's phase 2 network,
+       split by device group. The model injects 2kT/Cs1, that variance less the OTA's flicker, and the in-band
+       flicker times the square root of 128. Cs1 and Ci1 went to 1.5 and 3 pF with OTA1 widened by 1.5, the
+       folding current to 0.55 of the tail, and one unit across the outputs narrows the sampled band
+       (``doc/notes/ota.md``)
+     - ``tests/noise.test`` (kT/C and a white source through one pole, each within 0.6%); ``make noise`` at
+       every corner; the ``sndr`` row
+   * - S2: the agreement run compared a model with its noise on against silent transistors, and one noise
+       draw alone moves the first integrator's rms by 1 to 11% at 0.25 FS
+     - serious
+     - the agreement is part of ``convert``: one transistor run, then the model from the same state with its
+       noise off. ``convert`` prints the mean, the rms error and the rms of the cycle-by-cycle difference
+     - ``convert`` at every corner (``model_agreement`` reads ``convert.rms_error_pct``)
+   * - S3: ``ota1_gain``, ``convert``, the noise bench and the model's gain walk held trim code 8 while the ss
+       corners trim to other codes
+     - serious
+     - each bench that holds OTA1 runs its own trim search at the corner and prints the code it used
+     - ``ota1_gain``, ``convert``, ``ota1_noise`` and ``sndr`` print ``code``
+   * - S4: the tail current cannot be measured on the macro, because the top ties VDDT to VDD, and the
+       datasheet gives no tail error at a code fixed at room temperature
+     - minor
+     - open: VDDT becomes a pin of the top and a recorded run gives the drift at a fixed code
+     - not yet shown
+   * - S5: the settling time constant was fitted between the 1% and 0.1% exits and read 3.5 ns at ss_hot and
+       7.7 ns at ff_hot, so the model's settling error was not OTA1's
+     - minor
+     - SETTLE_FIX
+     - SETTLE_SHOWN
+   * - S6: integ1's configuration judged the drawn core with bias, clkgen and switch cells around it, which
+       have no layout, so it ended OPEN
+     - minor
+     - INTEG1_FIX
+     - integ1 ends SIGNOFF PASS
+
+Review of the plan for the margin and the leaf layouts
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - E1: a fixed OTA budget of 100 uV a sample cannot be met at Cs1 = 1 pF, since the input pair alone
+       gives 52 uV and the folding branch cannot fall to a third of its noise power
+     - serious
+     - the budget is the in-band total, 79.5 dB at every corner. The levers and what each gave are in
+       ``doc/notes/ota.md``
+     - the ``sndr`` row with the sampled noise
+   * - E3: the merged ``convert`` would still be the longest job, about 20 minutes a corner here
+     - serious
+     - CONVERT_FIX
+     - the CPU table of the README, from a clean-clone run
+   * - E5: the leaf layouts could start on sizes still moving, and values typed into integ1's own bench could
+       go stale when the bias changes
+     - serious
+     - integ1 is redrawn compact for its final sizes in this revision, with targets relative to its
+       capacitors. A test compares the typed bias values with the bias cell at each corner's trimmed code
+     - integ1's configuration; TYPED_TEST
 
 Found while building
 --------------------
@@ -266,7 +345,7 @@ Found while building
 Recorded runs
 -------------
 
-These runs are outside CI. Each was made with ``signoff sim`` on the schematics. The switch run is of the first circuit, whose switches have not changed since. The others are of this revision.
+These runs are outside CI. Each was made with ``signoff sim`` on the schematics. The noise run is of this revision. The switch, crossing, mismatch and overload runs are of the first circuit (Cs1 1 pF, tail 40 uA) and were not repeated on this revision. Its switches have not changed since.
 
 ``make switches`` (bottom-plate transmission gate, nfet_01v8_lvt 16 um and pfet_01v8_lvt 32 um, L 0.35 um):
 
@@ -292,41 +371,74 @@ These runs are outside CI. Each was made with ``signoff sim`` on the schematics.
      - 275 ohm
      - -0.8 uV
 
-``make noise`` (.noise estimate of OTA1 in its integrating-phase configuration, input-referred, 20 Hz to
-20 kHz, with the bench-only DC paths of ``ota1_noise``). The sinks group holds all four sink devices:
+``make noise`` (.noise estimates at the code that each corner's trim picks, on the schematic, run
+``/tmp/runs/noise_a3`` of this revision). Each figure is the differential rms a sample across Cs1 in the
+phase 2 network, 20 Hz to 10 GHz, except the last two columns, which are in band and referred to the input:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Total
-     - Flicker
-     - Input pair
+     - Code
+     - Across Cs1
+     - OTA1
      - Sinks
      - PMOS sources
      - NMOS cascodes
-     - Bias
+     - Input pair
+     - Switches
+     - OTA1 flicker in band
+     - Total in band
+   * - tt
+     - 8
+     - 121.8 uV
+     - 112.9 uV
+     - 84.9 uV
+     - 43.9 uV
+     - 42.1 uV
+     - 36.7 uV
+     - 41.7 uV
+     - 5.6 uV
+     - 13.8 uV
+   * - ss_cold
+     - 11
+     - 103.6 uV
+     - 95.7 uV
+     - 72.1 uV
+     - 37.9 uV
+     - 35.0 uV
+     - 29.5 uV
+     - 36.5 uV
+     - 5.5 uV
+     - 12.0 uV
    * - ss_hot
-     - 8.4 uV
-     - 7.2 uV
-     - 4.9 uV
-     - 6.2 uV
-     - 2.3 uV
-     - 1.5 uV
-     - 0.2 uV
+     - 12
+     - 123.3 uV
+     - 113.7 uV
+     - 87.6 uV
+     - 43.4 uV
+     - 38.1 uV
+     - 39.1 uV
+     - 44.5 uV
+     - 5.6 uV
+     - 13.9 uV
    * - ff_hot
-     - 8.1 uV
-     - 7.2 uV
-     - 4.9 uV
-     - 5.9 uV
-     - 2.2 uV
-     - 1.7 uV
-     - 0.2 uV
+     - 5
+     - 143.5 uV
+     - 133.0 uV
+     - 99.4 uV
+     - 50.9 uV
+     - 50.6 uV
+     - 45.3 uV
+     - 48.6 uV
+     - 5.8 uV
+     - 15.9 uV
 
-The second circuit gave 11.2 uV at ss_hot (sinks 7.4 uV with both halves, input pair 6.6 uV, sources
-4.8 uV). With 8.4 uV, 12.4 uV of kT/C and 9 uV of quantization noise, the budget comes to about 17.5 uV, or
-about 80.1 dB against a -6 dBFS tone. The model, with these estimates injected as noise, gives 80.2 dB at
-ff_hot and 80.5 dB at ss_hot (``sndr``).
+The in-band total is 2kT/Cs1, the phase 2 variance less the OTA's flicker, and the in-band flicker raised
+to a sample, divided by the square root of 128. The second integrator adds 0.9 to 1.2 uV in band.
+
+The same bench on the first circuit (Cs1 1 pF, tail 40 uA) read 8.1 to 8.4 uV of OTA noise from 20 Hz to
+20 kHz, which the model had raised to a sample as if it were white only to fs/2.
 
 ``make crossings`` runs the shortest bench of each block at corners outside the locked set (the slow and cold
 crossing is the locked ss_cold corner, which CI runs). The corners are in ``signoff/crossings/crossings.toml``.
