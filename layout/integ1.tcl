@@ -3,9 +3,106 @@ set out [file join $root build layout]
 file mkdir $out
 cd $out
 
+# NETLISTS
+# Continuation lines are joined, and the subcircuit header that xschem writes as a
+# comment is kept.
+proc cards {file} {
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    set cards {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string match "+*" $line]} {
+            if {![llength $cards]} { error "$file: continuation before any card" }
+            lset cards end "[lindex $cards end] [string range $line 1 end]"
+        } elseif {[string match -nocase "\\*\\*.subckt *" $line]} {
+            lappend cards [string range $line 2 end]
+        } elseif {$line ne "" && ![string match "\\**" $line]} {
+            lappend cards $line
+        }
+    }
+    return $cards
+}
+
+proc parameter {card key} {
+    foreach word $card {
+        if {[regexp -nocase "^${key}=(\[0-9.eE+-\]+)$" $word -> value]} {
+            return $value
+        }
+    }
+    error "no $key in: $card"
+}
+
+array set model {
+    nfet sky130_fd_pr__nfet_01v8      pfet sky130_fd_pr__pfet_01v8
+    nlvt sky130_fd_pr__nfet_01v8_lvt  plvt sky130_fd_pr__pfet_01v8_lvt
+    mim  sky130_fd_pr__cap_mim_m3_1
+}
+foreach {kind name} [array get model] { set kindof($name) $kind }
+
+# leaf cells: W, L and pins of every device
+foreach cell {ota_fc cmfb_sc sw_tg sw_n} {
+    set file [file join $root build xschem $cell.spice]
+    set leaf($cell) {}
+    foreach card [cards $file] {
+        set first [string tolower [lindex $card 0]]
+        if {$first eq ".subckt"} {
+            set ports($cell) [lrange $card 2 end]
+            continue
+        }
+        if {![string match x* $first]} { continue }
+        set at [lsearch -glob $card sky130_fd_pr__*]
+        if {$at < 0 || ![info exists kindof([lindex $card $at])]} {
+            error "$file: unknown device in: $card"
+        }
+        set kind $kindof([lindex $card $at])
+        set pins [lrange $card 1 [expr {$at - 1}]]
+        if {[llength $pins] != ($kind eq "mim" ? 2 : 4)} { error "$file: pins of: $card" }
+        dict set leaf($cell) [string range [lindex $card 0] 1 end] \
+            [list $kind [parameter $card W] [parameter $card L] $pins]
+    }
+    if {![info exists ports($cell)] || ![dict size $leaf($cell)]} {
+        error "$file: no subcircuit or no devices"
+    }
+}
+
+# integ1: instances of the leaf cells and the capacitor units
+set instances [dict create]
+set units [dict create]
+foreach card [cards [file join $root spice integ1.spice]] {
+    set first [string tolower [lindex $card 0]]
+    if {$first eq ".subckt"} {
+        set integ1ports [lrange $card 2 end]
+        continue
+    }
+    if {![string match x* $first]} { continue }
+    if {[lsearch -exact $card $model(mim)] == 3} {
+        dict lappend units [lrange $card 1 2] [lindex $card 0]
+        set unitw [parameter $card W]
+        set unitl [parameter $card L]
+        continue
+    }
+    set cell [lindex $card end]
+    if {![info exists leaf($cell)]} { error "integ1: unknown cell in: $card" }
+    set nets [lrange $card 1 end-1]
+    if {[llength $nets] != [llength $ports($cell)]} { error "integ1: pins of: $card" }
+    dict set instances [lindex $card 0] [list $cell $nets]
+}
+
+# the net that a pin of an instance reaches; inner nets take the instance name
+proc net {instance pin} {
+    global instances ports
+    lassign [dict get $instances $instance] cell nets
+    set at [lsearch -exact $ports($cell) $pin]
+    if {$at < 0} { return ${instance}_$pin }
+    return [lindex $nets $at]
+}
+
 # GRID AND PAINT
 # Coordinates are in um and land on the 5 nm grid of the kit.
 proc u {x} { expr {int(round($x * 200.0))} }
+proc ongrid {x} { expr {round($x * 200.0) / 200.0} }
 
 proc rect {layer x1 y1 x2 y2} {
     box values [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] \
@@ -23,11 +120,6 @@ proc via3 {x y} { square metal3 $x $y 0.21; square metal4 $x $y 0.21; square via
 proc via4 {x y} { square metal4 $x $y 0.64; square metal5 $x $y 0.8; square via4 $x $y 0.59 }
 
 # KIT DEVICES
-array set model {
-    nfet sky130_fd_pr__nfet_01v8      pfet sky130_fd_pr__pfet_01v8
-    nlvt sky130_fd_pr__nfet_01v8_lvt  plvt sky130_fd_pr__pfet_01v8_lvt
-    mim  sky130_fd_pr__cap_mim_m3_1
-}
 array set made {}
 
 proc kitcell {kind args} {
@@ -40,23 +132,55 @@ proc kitcell {kind args} {
     return $made($key)
 }
 
-proc farthest {name net x} {
-    upvar 1 $name extent
-    if {![dict exists $extent $net] || [dict get $extent $net] < $x} {
-        dict set extent $net $x
-    }
-}
-
 proc place {cell name x y} {
     box values [u $x] [u $y] [u $x] [u $y]
     getcell $cell child 0 0
     identify $name
 }
 
-# ROWS OF TRANSISTORS
-# Gates are contacted on top only, so that every source and drain stripe can run down
-# on metal1 to its own metal2 track under the row. Gate tracks are metal1 above the row.
-set pins {}       ;# net x y layer, where a trunk must land
+# DRAWING CHOICES
+# Fingers and units of each leaf device; W and L come from the netlist.
+set drawn {
+    ota_fc  M1  4 1   ota_fc  M2  4 1   ota_fc  M3  4 1   ota_fc  M4  4 1   ota_fc  M5 4 1
+    ota_fc  M6  3 2   ota_fc  M7  3 2   ota_fc  M8  3 2   ota_fc  M9  3 2   ota_fc  M10 3 2
+    ota_fc  M11 3 2   ota_fc  M12 8 2   ota_fc  M13 8 2   ota_fc  M14 6 2   ota_fc  M15 6 2
+    ota_fc  M16 12 2  ota_fc  M17 12 2  ota_fc  M18 2 2   ota_fc  M19 2 2   ota_fc  M20 2 2
+    ota_fc  M21 2 2
+    sw_tg   M1  2 1   sw_tg   M2  4 1   sw_n    M1  1 1
+}
+
+# One unit of a device: name, kind, finger width, L, fingers and its nets.
+proc unit {instance device {index 1}} {
+    global instances leaf drawn
+    set cell [lindex [dict get $instances $instance] 0]
+    lassign [dict get $leaf($cell) $device] kind width length pins
+    set fingers 1
+    set count 1
+    foreach {c d f n} $drawn {
+        if {$c eq $cell && $d eq $device} { set fingers $f; set count $n }
+    }
+    set w [ongrid [expr {$width / double($fingers * $count)}]]
+    if {abs($w * $fingers * $count - $width) > 0.005 * $width} {
+        error "$instance $device: W $width does not split into $count units of $fingers fingers"
+    }
+    lassign $pins drain gate source body
+    set nets {}
+    foreach pin [list $gate $source $drain $body] { lappend nets [net $instance $pin] }
+    return [list ${instance}_${device}_$index $kind $w $length $fingers {*}$nets]
+}
+
+proc units {instance args} {
+    set list {}
+    foreach device $args { lappend list [unit $instance $device] }
+    return $list
+}
+
+# ROWS
+# Gates are contacted on top only, so that every source and drain stripe runs down on
+# metal1 to its own metal2 track under the row. Gate tracks are metal1 above the row.
+# Tracks reach west to the lane of their net, which is chosen once every pin is known.
+set tracks {}     ;# net y layer x_east
+set pins {}       ;# net y layer, where a lane must land
 set rowtop 0.0
 
 proc mos {name kind w l nf gate source drain body x0 y0} {
@@ -96,8 +220,25 @@ proc mos {name kind w l nf gate source drain body x0 y0} {
     return [list [expr {$x0 + 2 * $halfx}] [expr {$cy + $half}]]
 }
 
-proc row {units} {
-    global rowtop sdpins gatepins pins trunk
+proc farthest {name net x} {
+    upvar 1 $name extent
+    if {![dict exists $extent $net] || [dict get $extent $net] < $x} {
+        dict set extent $net $x
+    }
+}
+
+# Nets named in first take the levels nearest the row, in that order.
+proc levels {nets first} {
+    set list {}
+    foreach net $first { if {$net in $nets} { lappend list $net } }
+    foreach net $nets { if {$net ni $list} { lappend list $net } }
+    return $list
+}
+
+# Units of the same polarity and body sit closer, and P units of one body share their
+# n-well across the gap.
+proc row {units {sdfirst {}} {gatefirst {}}} {
+    global rowtop sdpins gatepins pins tracks
     set sdpins {}
     set gatepins {}
 
@@ -111,32 +252,43 @@ proc row {units} {
         }
         if {$gate ni $gatenets} { lappend gatenets $gate }
     }
+    set sdnets [levels $sdnets $sdfirst]
+    set gatenets [levels $gatenets $gatefirst]
     set y0 [expr {$rowtop + 1.3 + 0.8 * [llength $sdnets]}]
 
     # devices
     set x 0.0
     set top $y0
+    set previous ""
     foreach unit $units {
+        lassign $unit name kind w l nf gate source drain body
+        set well [list [string index $kind 0] $body]
+        set left $x
+        if {$previous ne ""} {
+            set x [expr {$x + ($well eq $previous ? 1.0 : 2.2)}]
+        }
         lassign [mos {*}$unit $x $y0] right height
-        set x [expr {$right + 2.0}]
+        if {$well eq $previous && [string index $kind 0] eq "p"} {
+            rect nwell $left [expr {$y0 - 0.265}] $x [expr {min($height, $lastheight) + 0.265}]
+        }
+        set x $right
         set top [expr {max($top, $height)}]
+        set previous $well
+        set lastheight $height
     }
 
     # source, drain and body tracks under the row
     set extent [dict create]
     foreach pin $sdpins {
         lassign $pin net px py
-        set level [lsearch $sdnets $net]
-        set ty [expr {$y0 - 0.9 - 0.8 * $level}]
+        set ty [expr {$y0 - 0.9 - 0.8 * [lsearch $sdnets $net]}]
         rect metal1 [expr {$px - 0.115}] [expr {$py + 0.2}] [expr {$px + 0.115}] $ty
         via1 $px $ty
         farthest extent $net $px
     }
     foreach net $sdnets {
         set ty [expr {$y0 - 0.9 - 0.8 * [lsearch $sdnets $net]}]
-        set tx $trunk($net)
-        rect metal2 [expr {$tx - 0.3}] [expr {$ty - 0.25}] [expr {[dict get $extent $net] + 0.25}] [expr {$ty + 0.25}]
-        lappend pins [list $net $tx $ty metal2]
+        lappend tracks [list $net $ty metal2 [expr {[dict get $extent $net] + 0.25}]]
     }
 
     # gate tracks over the row
@@ -150,217 +302,201 @@ proc row {units} {
     }
     foreach net $gatenets {
         set ty [expr {$top + 0.9 + 0.8 * [lsearch $gatenets $net]}]
-        set tx $trunk($net)
-        rect metal1 [expr {$tx - 0.3}] [expr {$ty - 0.2}] [expr {[dict get $extent $net] + 0.2}] [expr {$ty + 0.2}]
-        lappend pins [list $net $tx $ty metal1]
+        lappend tracks [list $net $ty metal1 [expr {[dict get $extent $net] + 0.2}]]
     }
     set rowtop [expr {$top + 0.9 + 0.8 * [llength $gatenets]}]
 }
 
-# TRUNKS
-# One metal3 trunk a net, west of the rows. The summing nodes take the trunks nearest
-# the rows and the clock lines the farthest. cmc runs between OUTP and OUTN, and the
-# CMFB's switched plates keep DC trunks between them and the clock lines, because any
-# coupling that is not the same on both sides moves the output common mode.
-set order {
-    sump sumn VSS topp topn botp botn OUTP cmc OUTN FP FN TAIL SP SN VDDT IBP VBPC VBNC
-    VCMB VCMI INP INN TPA TPB TNA TNB BOT VREFP VREFN VDD
-    P1 P1B P1D P1DB P2 P2B P2DP P2DPB P2DN P2DNB RSTI RSTIB
+# CAPACITOR UNITS
+# The top-plate contact is a narrow strip at the west edge of the capm (ccov), because
+# Magic extracts metal4 over the capm as metal4 to metal3 overlap, which a full contact
+# turns into about 11 fF between the plates of an 11 um unit. The bottom plate is
+# reached on the kit's via3 strip east of the capm.
+set coverage 10
+proc mimcap {name w l x y} {
+    global coverage
+    place [kitcell mim w $w l $l ccov +$coverage] $name [expr {$x + 0.73}] $y
 }
-set index 0
-foreach net $order {
-    set trunk($net) [expr {-2.0 - 1.2 * $index}]
-    incr index
+proc topstrip {w x} {
+    global coverage
+    set west [expr {$x - $w / 2.0 + 0.195}]
+    return [list $west [ongrid [expr {$west + ($w - 0.4) * $coverage / 100.0 + 0.01}]]]
+}
+proc bottomstrip {w x} {
+    return [list [expr {$x + $w / 2.0 + 1.16}] [expr {$x + $w / 2.0 + 1.64}]]
+}
+
+# A row of small units, each plate dropping to its own track under the row: the bottom
+# plate on its own metal3, the top plate on metal4 to a via3 clear of the capm.
+proc caprow {caps pitch} {
+    global rowtop tracks
+    set nets {}
+    foreach cap $caps {
+        lassign $cap name w top bottom
+        foreach net [list $top $bottom] { if {$net ni $nets} { lappend nets $net } }
+    }
+    set y0 [expr {$rowtop + 1.3 + 0.8 * [llength $nets]}]
+    set extent [dict create]
+    set x 0.0
+    set height 0.0
+    foreach cap $caps {
+        lassign $cap name w top bottom
+        set cx [expr {$x + $w / 2.0 + 0.2}]
+        set cy [expr {$y0 + $w / 2.0 + 2.0}]
+        mimcap $name $w $w $cx $cy
+        set height [expr {max($height, $cy + $w / 2.0 + 0.2)}]
+
+        # top plate
+        lassign [topstrip $w $cx] s1 s2
+        set tx [expr {($s1 + $s2) / 2.0}]
+        set vy [expr {$cy - $w / 2.0 - 1.6}]
+        rect metal4 $s1 [expr {$vy - 0.21}] $s2 [expr {$cy - $w / 2.0 + 0.5}]
+        via3 $tx $vy
+        set ty [expr {$y0 - 0.9 - 0.8 * [lsearch $nets $top]}]
+        rect metal3 [expr {$tx - 0.2}] $ty [expr {$tx + 0.2}] $vy
+        via2 $tx $ty
+        farthest extent $top $tx
+
+        # bottom plate
+        set bx [expr {$cx + $w / 2.0 + 1.31}]
+        set ty [expr {$y0 - 0.9 - 0.8 * [lsearch $nets $bottom]}]
+        rect metal3 [expr {$bx - 0.35}] [expr {$ty - 0.19}] [expr {$bx + 0.35}] [expr {$cy - $w / 2.0}]
+        via2 $bx $ty
+        farthest extent $bottom $bx
+        set x [expr {$x + $pitch}]
+    }
+    foreach net $nets {
+        set ty [expr {$y0 - 0.9 - 0.8 * [lsearch $nets $net]}]
+        lappend tracks [list $net $ty metal2 [expr {[dict get $extent $net] + 0.25}]]
+    }
+    set rowtop $height
 }
 
 cellname create integ1
 load integ1
 box values 0 0 0 0
 
-# OTA1 SIZES
-# W is the schematic width of one device, drawn as units of equal fingers.
-#   device  kind  W    L    fingers  units  gate  source  drain  body
-set ota {
-    M1   pfet  40   2    4  1  IBP   VDD   IBP   VDD
-    M2   pfet  40   2    4  1  IBP   VDDT  TAIL  VDDT
-    M3   pfet  40   2    4  1  IBP   VDDT  TAIL  VDDT
-    M4   pfet  40   2    4  1  IBP   VDDT  TAIL  VDDT
-    M5   pfet  40   2    4  1  IBP   VDDT  TAIL  VDDT
-    M6   pfet  146  6    4  1  IBP   VDD   SP    VDD
-    M7   pfet  146  6    4  1  IBP   VDD   SP    VDD
-    M8   pfet  146  6    4  1  IBP   VDD   SP    VDD
-    M9   pfet  146  6    4  1  IBP   VDD   SN    VDD
-    M10  pfet  146  6    4  1  IBP   VDD   SN    VDD
-    M11  pfet  146  6    4  1  IBP   VDD   SN    VDD
-    M12  pfet  120  0.5  6  2  VBPC  SP    OUTP  VDD
-    M13  pfet  120  0.5  6  2  VBPC  SN    OUTN  VDD
-    M14  nfet  60   0.5  4  2  VBNC  FP    OUTP  VSS
-    M15  nfet  60   0.5  4  2  VBNC  FN    OUTN  VSS
-    M16  plvt  160  0.5  8  2  sumn  TAIL  FN    TAIL
-    M17  plvt  160  0.5  8  2  sump  TAIL  FP    TAIL
-    M18  nfet  128  12   2  2  VCMB  VSS   FP    VSS
-    M19  nfet  128  12   2  2  VCMB  VSS   FN    VSS
-    M20  nfet  70   8    2  2  cmc   VSS   FP    VSS
-    M21  nfet  70   8    2  2  cmc   VSS   FN    VSS
-}
+# TRANSISTOR ROWS
+# From the bottom: the source pairs, the P cascodes with the bias diode, the CMFB sinks
+# with the N cascodes, the fixed sinks, the switches, the CMFB capacitors, the input pair
+# with the tail, and the top-plate and reset switches last, under the array, so that
+# the summing nodes stay short. Sink halves and the input pair are ABBA, the cascodes
+# and source pairs alternate.
+set switches {xinp xrpp xrnp xrnn xrpn xinn xrso}
+set cmfbs {xcmfb1 xcmfb2}
+set cmfbswitches {M1 M3 M5 M7 M9 M11 M13 M15 M17 M19}
 
-proc unit {name index} {
-    global ota
-    set at [lsearch -exact $ota $name]
-    lassign [lrange $ota $at [expr {$at + 9}]] device kind width length fingers units gate source drain body
-    set w [expr {$width / double($fingers * $units)}]
-    return [list xota_${name}_$index $kind $w $length $fingers $gate $source $drain $body]
-}
+row [list [unit xota M6 1] [unit xota M9 1] [unit xota M7 1] [unit xota M10 1] [unit xota M8 1] [unit xota M11 1]]
+row [list [unit xota M9 2] [unit xota M6 2] [unit xota M10 2] [unit xota M7 2] [unit xota M11 2] [unit xota M8 2]]
+row [list [unit xota M12 1] [unit xota M13 1] [unit xota M12 2] [unit xota M13 2] [unit xota M1]]
+row [list [unit xota M20 1] [unit xota M21 1] [unit xota M21 2] [unit xota M20 2] \
+          [unit xota M14 1] [unit xota M15 1] [unit xota M14 2] [unit xota M15 2]]
+row [list [unit xota M18 1] [unit xota M19 1] [unit xota M19 2] [unit xota M18 2]]
 
-# CMFB SWITCHES
-#   switch  side A  side B  phase
-set cmfb {
-    M1  TPA OUTP  P1    M3  TPB OUTP  P1    M5  TNA OUTN  P1    M7  TNB OUTN  P1
-    M9  TPA VREFP P2    M11 TPB VREFN P2    M13 TNA VREFP P2    M15 TNB VREFN P2
-    M17 BOT cmc   P1    M19 BOT VCMB  P2
+set list {}
+foreach instance $cmfbs {
+    foreach device $cmfbswitches { lappend list [unit $instance $device] }
 }
-set cmfbn {}
-set cmfbp {}
-foreach {device a b phase} $cmfb {
-    set pdevice M[expr {[string range $device 1 end] + 1}]
-    lappend cmfbn [list xcmfb_$device nlvt 1 0.35 1 $phase $b $a VSS]
-    lappend cmfbp [list xcmfb_$pdevice plvt 2 0.35 1 ${phase}B $b $a VDD]
+foreach instance $switches { lappend list [unit $instance M1] }
+row $list
+set list {}
+foreach instance $cmfbs {
+    foreach device $cmfbswitches { lappend list [unit $instance M[expr {[string range $device 1 end] + 1}]] }
 }
+foreach instance $switches { lappend list [unit $instance M2] }
+row $list
 
-# BOTTOM-PLATE GATES
-#   gate  side A  side B  enable  enable bar
-set gates {
-    xinp  INP   botp  P1D   P1DB
-    xrpp  VREFP botp  P2DP  P2DPB
-    xrnp  VREFN botp  P2DN  P2DNB
-    xrnn  VREFP botn  P2DN  P2DNB
-    xrpn  VREFN botn  P2DP  P2DPB
-    xinn  INN   botn  P1D   P1DB
-    xrso  OUTP  OUTN  RSTI  RSTIB
+# CMFB capacitors, sense pair first
+set list {}
+foreach instance $cmfbs {
+    lassign [dict get $instances $instance] cell
+    foreach device {C1 C2 C3 C4 C5 C6} {
+        lassign [dict get $leaf($cell) $device] kind w l pins
+        if {$w != $l} { error "$instance $device: the CMFB capacitors are drawn square" }
+        lappend list [list ${instance}_$device $w [net $instance [lindex $pins 0]] [net $instance [lindex $pins 1]]]
+    }
 }
-set gaten {}
-set gatep {}
-foreach {name a b enable disable} $gates {
-    lappend gaten [list ${name}_M1 nlvt 8 0.35 2 $enable $a $b VSS]
-    lappend gatep [list ${name}_M2 plvt 8 0.35 4 $disable $a $b VDD]
-}
+caprow $list 10.2
 
-# TOP-PLATE AND RESET SWITCHES
-set switches {
-    xtsp  topp VCMI  P1
-    xtip  topp sump  P2
-    xrsp  sump VCMI  RSTI
-    xrsn  sumn VCMI  RSTI
-    xtin  topn sumn  P2
-    xtsn  topn VCMI  P1
-}
-set topplate {}
-foreach {name a b enable} $switches {
-    lappend topplate [list ${name}_M1 nfet 4 0.15 1 $enable $a $b VSS]
-}
-
-# ROWS
-# The input pair and the top-plate switches are the last rows under the array, so that
-# the summing nodes stay short, and the CMFB switches come just before them, near their
-# capacitors. Sink halves and the input pair are ABBA, the cascodes and source pairs
-# alternate.
-set rowtop 0.0
-row $gaten
-row $gatep
-row [list [unit M6 1] [unit M9 1] [unit M7 1] [unit M10 1] [unit M8 1] [unit M11 1] [unit M1 1]]
-row [list [unit M12 1] [unit M13 1] [unit M12 2] [unit M13 2] \
-          [unit M2 1] [unit M3 1] [unit M4 1] [unit M5 1]]
-row [list [unit M14 1] [unit M15 1] [unit M14 2] [unit M15 2]]
-row [list [unit M18 1] [unit M19 1] [unit M19 2] [unit M18 2] \
-          [unit M20 1] [unit M21 1] [unit M21 2] [unit M20 2]]
-row $cmfbn
-row $cmfbp
-row [list [unit M16 1] [unit M17 1] [unit M17 2] [unit M16 2]]
-row $topplate
+row [list [unit xota M2] [unit xota M3] [unit xota M16 1] [unit xota M17 1] \
+          [unit xota M17 2] [unit xota M16 2] [unit xota M4] [unit xota M5]] \
+    {} {IBP sump sumn}
+row [concat [units xtsp M1] [units xtip M1] [units xrsp M1] [units xrsn M1] [units xtin M1] [units xtsn M1]] \
+    {VSS VCMI topp topn sump sumn}
 
 # CAPACITOR ARRAY
 # Columns of Ci1p, Ci1n, a cross-coupled pair of Cs columns, Ci1n, Ci1p, inside a ring of
-# dummies with both plates on VSS. Plates leave each column on metal5 and meet on metal4
-# buses under the array. Bottom plates reach metal4 through the unit's own via3 strip.
-set pitchx 15.0
-set pitchy 14.0
-set channel [expr {$rowtop + 3.0}]
-# Buses from the bottom up with their pitch in um. The CMFB buses are spread to keep
-# their coupling small.
-set buses {OUTP 2 sump 2 sumn 2 OUTN 2 VSS 2 botp 2 topp 2 topn 2 botn 4 cmc 4 BOT 4 TPA 4 TPB 4 TNA 4 TNB 2}
-set busy {}
-set y [expr {$channel + 1.0}]
-foreach {net pitch} $buses {
+# dummies with both plates on VSS. Within a group of one kind the top plates are joined
+# on metal4 and the bottom plates on metal3. Each group leaves from the gap under its
+# lowest unit on two metal5 drops to the metal4 buses under the array, the lower group
+# of a column nearer its centre than the upper one.
+array set plates {Cip {sump OUTP} Cin {sumn OUTN} Csp {topp botp} Csn {topn botn}}
+foreach kind {Cip Cin Csp Csn} {
+    if {![dict exists $units $plates($kind)]} { error "integ1: no $kind units" }
+    set count($kind) [llength [dict get $units $plates($kind)]]
+}
+set depth [expr {$count(Cip) / 2}]
+set half [expr {$count(Csp) / 2}]
+if {$count(Cip) != $count(Cin) || $count(Csp) != $count(Csn) || $count(Cip) % 2
+        || $count(Csp) % 2 || $count(Csp) != $depth} {
+    error "integ1: the array needs Ci1 of twice Cs1 units, in even counts on both sides"
+}
+set columns [list [lrepeat $depth Cip] [lrepeat $depth Cin] \
+    [concat [lrepeat $half Csp] [lrepeat $half Csn]] [concat [lrepeat $half Csn] [lrepeat $half Csp]] \
+    [lrepeat $depth Cin] [lrepeat $depth Cip]]
+
+set pitchx 14.4
+set pitchy 13.4
+set w $unitw
+set l $unitl
+
+# buses from the bottom up
+set buses {sump sumn topp topn VSS botp botn OUTP OUTN}
+set busy [dict create]
+set y [expr {$rowtop + 2.5}]
+foreach net $buses {
     dict set busy $net $y
-    set y [expr {$y + $pitch}]
+    set y [expr {$y + 2.4}]
 }
-set arrayx 8.0
-set arrayy [expr {$y + 2.0 + 2 * $pitchy}]
-set drops {}      ;# net x y, a metal5 drop from a plate to its bus
+set arrayx [expr {$w / 2.0 + 0.2}]
+set arrayy [expr {$y + 1.0 + $l / 2.0}]
+proc spot {c r} {
+    global arrayx arrayy pitchx pitchy
+    list [expr {$arrayx + ($c + 1) * $pitchx}] [expr {$arrayy + ($r + 1) * $pitchy}]
+}
+set drops {}      ;# net x y, a metal5 drop from a group to its bus
 
-proc mimcap {name w x y} {
-    place [kitcell mim w $w l $w] $name $x $y
-}
-
-# Plate contacts, from the unit origin. The bottom plate is reached on the kit's via3
-# strip at the east edge, widened on metal4 for a via4.
-proc topplate {x y} {
-    via4 [expr {$x - 0.73}] $y
-    return [expr {$x - 0.73}]
-}
-
-proc bottomplate {w x y} {
-    set contact [expr {$x + $w / 2.0 + 1.02}]
-    rect metal4 [expr {$x + $w / 2.0 + 0.38}] [expr {$y - 0.64}] [expr {$contact + 0.64}] [expr {$y + 0.64}]
-    via4 $contact $y
-    return $contact
-}
-
-# units of each column from the bottom up
-set columns {
-    {Cip Cip Cip Cip}
-    {Cin Cin Cin Cin}
-    {Csp Csp Csn Csn}
-    {Csn Csn Csp Csp}
-    {Cin Cin Cin Cin}
-    {Cip Cip Cip Cip}
-}
-array set plates {
-    Cip {sump OUTP} Cin {sumn OUTN} Csp {topp botp} Csn {topn botn}
-}
-array set count {Cip 0 Cin 0 Csp 0 Csn 0}
-array set instance {Cip xcip Cin xcin Csp xcsp Csn xcsn}
-
+array set taken {Cip 0 Cin 0 Csp 0 Csn 0}
 set column 0
 foreach kinds $columns {
-    set cx [expr {$arrayx + ($column + 1) * $pitchx}]
     set row 0
-    set group 0
+    set group -1
     set previous ""
     foreach kind $kinds {
-        set cy [expr {$arrayy + $row * $pitchy}]
-        mimcap $instance($kind)[incr count($kind)] 11 $cx $cy
+        lassign [spot $column $row] cx cy
+        set name [lindex [dict get $units $plates($kind)] $taken($kind)]
+        incr taken($kind)
+        if {$name eq ""} { set name x${kind}_$taken($kind) }
+        mimcap $name $w $l $cx $cy
+        lassign [topstrip $w $cx] t1 t2
+        lassign [bottomstrip $w $cx] b1 b2
         if {$kind eq $previous} {
-            # bridges to the unit below: top plates on metal4, bottom plates on metal3
-            rect metal4 [expr {$cx - 5.0}] [expr {$cy - $pitchy + 5.0}] [expr {$cx - 3.0}] [expr {$cy - 5.0}]
-            rect metal3 [expr {$cx + 1.0}] [expr {$cy - $pitchy + 5.5}] [expr {$cx + 3.0}] [expr {$cy - 5.5}]
+            rect metal4 $t1 [expr {$cy - $pitchy + $l / 2.0 - 0.5}] $t2 [expr {$cy - $l / 2.0 + 0.5}]
+            rect metal3 [expr {$cx - 1.0}] [expr {$cy - $pitchy + $l / 2.0}] [expr {$cx + 1.0}] [expr {$cy - $l / 2.0}]
         } else {
-            # drop lanes: one pair in a column of one kind, two pairs where the upper
-            # group drops past the lower one
-            lassign $plates($kind) top bottom
-            set strip [bottomplate 11 $cx $cy]
-            if {[llength [lsort -unique $kinds]] == 1} {
-                set tx [expr {$cx - 2.0}]; set bx $strip
-            } elseif {$group == 0} {
-                set tx [expr {$cx - 4.2}]; set bx $strip
-            } else {
-                set tx [expr {$cx - 1.0}]; set bx [expr {$cx + 2.2}]
-                rect metal5 [expr {$bx - 0.8}] [expr {$cy - 0.8}] [expr {$strip + 0.8}] [expr {$cy + 0.8}]
-            }
-            via4 $tx $cy
-            lappend drops [list $top $tx $cy]
-            lappend drops [list $bottom $bx $cy]
             incr group
+            if {$group > 1} { error "integ1: column $column holds more than two groups" }
+            lassign $plates($kind) top bottom
+            set gy [expr {$cy - $pitchy / 2.0}]
+            set tx [expr {$cx + ($group ? -5.0 : -1.4)}]
+            set bx [expr {$cx + ($group ? 5.8 : 2.2)}]
+            rect metal4 $t1 [expr {$gy - 0.64}] $t2 [expr {$cy - $l / 2.0 + 0.5}]
+            rect metal4 $t1 [expr {$gy - 0.64}] [expr {$tx + 0.64}] [expr {$gy + 0.64}]
+            rect metal4 $b1 [expr {$gy - 0.64}] $b2 [expr {$cy - $l / 2.0}]
+            rect metal4 [expr {$bx - 0.64}] [expr {$gy - 0.64}] $b2 [expr {$gy + 0.64}]
+            via4 $tx $gy
+            via4 $bx $gy
+            lappend drops [list $top $tx $gy] [list $bottom $bx $gy]
         }
         set previous $kind
         incr row
@@ -368,76 +504,58 @@ foreach kinds $columns {
     incr column
 }
 
-# dummy ring
+# dummy ring, each unit's plates joined on metal4 and the ring on metal3
+set ncolumns [llength $columns]
 set ring {}
-for {set c -1} {$c <= 6} {incr c} { lappend ring [list $c -1] }
-for {set r 0} {$r <= 4} {incr r} { lappend ring [list 6 $r] }
-for {set c 5} {$c >= -1} {incr c -1} { lappend ring [list $c 4] }
-for {set r 3} {$r >= 0} {incr r -1} { lappend ring [list -1 $r] }
+for {set c -1} {$c <= $ncolumns} {incr c} { lappend ring [list $c -1] }
+for {set r 0} {$r <= $depth} {incr r} { lappend ring [list $ncolumns $r] }
+for {set c [expr {$ncolumns - 1}]} {$c >= -1} {incr c -1} { lappend ring [list $c $depth] }
+for {set r [expr {$depth - 1}]} {$r >= 0} {incr r -1} { lappend ring [list -1 $r] }
 set index 0
-foreach spot $ring {
-    lassign $spot c r
-    set cx [expr {$arrayx + ($c + 1) * $pitchx}]
-    set cy [expr {$arrayy + $r * $pitchy}]
-    mimcap xdummy[incr index] 11 $cx $cy
-
-    # top plate to the bottom-plate strip, then metal3 to the next dummy
-    rect metal4 [expr {$cx + 4.0}] [expr {$cy - 2.0}] [expr {$cx + 6.2}] [expr {$cy + 2.0}]
-    lassign [lindex $ring [expr {$index % [llength $ring]}]] nc nr
-    set nx [expr {$arrayx + ($nc + 1) * $pitchx}]
-    set ny [expr {$arrayy + $nr * $pitchy}]
+foreach place $ring {
+    lassign [spot {*}$place] cx cy
+    mimcap xdummy[incr index] $w $l $cx $cy
+    lassign [topstrip $w $cx] t1 t2
+    lassign [bottomstrip $w $cx] b1 b2
+    rect metal4 $t1 [expr {$cy - 0.5}] $b2 [expr {$cy + 0.5}]
+    lassign [spot {*}[lindex $ring [expr {$index % [llength $ring]}]]] nx ny
     rect metal3 [expr {min($cx, $nx) - 2.0}] [expr {min($cy, $ny) - 2.0}] \
         [expr {max($cx, $nx) + 2.0}] [expr {max($cy, $ny) + 2.0}]
 }
-lappend drops [list VSS [bottomplate 11 $arrayx [expr {$arrayy - $pitchy}]] [expr {$arrayy - $pitchy}]]
+lassign [spot -1 -1] cx cy
+set vy [dict get $busy VSS]
+rect metal3 [expr {$cx - 2.0}] [expr {$vy - 0.21}] [expr {$cx + 2.0}] $cy
+lappend pins [list VSS $vy metal4]
+lappend tracks [list VSS $vy metal4 [expr {$cx + 0.5}]]
+via3 $cx $vy
 
-# CMFB CAPACITORS
-# C1 and C2 sense the outputs, C3 to C6 are the refresh halves on BOT.
-set cmfbcaps {C1 OUTP cmc C2 OUTN cmc C3 TPA BOT C4 TPB BOT C5 TNA BOT C6 TNB BOT}
-set cx [expr {$arrayx + 8 * $pitchx + 6.0}]
-set cy [expr {$arrayy - $pitchy}]
-set previous ""
-foreach {name top bottom} $cmfbcaps {
-    mimcap xcmfb_$name 6.9 $cx $cy
-    lappend drops [list $top [topplate $cx $cy] $cy]
-    if {$bottom eq $previous} {
-        rect metal3 [expr {$cx - 12.0}] [expr {$cy - 1.0}] $cx [expr {$cy + 1.0}]
-    } else {
-        lappend drops [list $bottom [bottomplate 6.9 $cx $cy] $cy]
-    }
-    set previous $bottom
-    set cx [expr {$cx + 12.0}]
-}
-
-# plate drops and buses
+# drops to the buses
 set extent [dict create]
 foreach drop $drops {
     lassign $drop net x y
     set by [dict get $busy $net]
     rect metal5 [expr {$x - 0.8}] $by [expr {$x + 0.8}] $y
     via4 $x $by
-    farthest extent $net $x
+    farthest extent $net [expr {$x + 0.64}]
 }
-foreach {net pitch} $buses {
-    set by [dict get $busy $net]
-    set tx $trunk($net)
-    rect metal4 [expr {$tx - 0.3}] [expr {$by - 0.8}] [expr {[dict get $extent $net] + 0.8}] [expr {$by + 0.8}]
-    lappend pins [list $net $tx $by metal4]
+dict for {net x} $extent {
+    lappend tracks [list $net [dict get $busy $net] metal4 $x]
 }
 
-# TRUNKS AND LABELS
-set ports {
-    VDD VDDT VSS INP INN VREFP VREFN OUTP OUTN P1 P1B P1D P1DB P2 P2B P2DP P2DPB P2DN P2DNB
-    RSTI RSTIB IBP VBPC VBNC VCMI VCMB
+# LANES
+# One metal3 lane a net, west of the rows; nets whose spans do not overlap share a lane.
+# The summing nodes and signals take the lanes nearest the rows, the DC nets the next,
+# and the clock lines the farthest, so that DC lanes lie between clocks and signals.
+set pools {
+    {sump sumn topp topn botp botn OUTP OUTN cmc xota_FP xota_FN xota_TAIL xota_SP xota_SN
+     xcmfb1_BOT xcmfb1_TPA xcmfb1_TPB xcmfb1_TNA xcmfb1_TNB
+     xcmfb2_BOT xcmfb2_TPA xcmfb2_TPB xcmfb2_TNA xcmfb2_TNB}
+    {VSS VDD VDDT IBP VBPC VBNC VCMB VCMI VREFP VREFN INP INN}
+    {P1 P1B P1D P1DB P2 P2B P2DP P2DPB P2DN P2DNB RSTI RSTIB}
 }
 set span [dict create]
-foreach pin $pins {
-    lassign $pin net x y layer
-    switch $layer {
-        metal1 { via1 $x $y; via2 $x $y }
-        metal2 { via2 $x $y }
-        metal4 { via3 $x $y }
-    }
+foreach track $tracks {
+    lassign $track net y
     if {[dict exists $span $net]} {
         lassign [dict get $span $net] low high
         dict set span $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
@@ -445,18 +563,59 @@ foreach pin $pins {
         dict set span $net [list $y $y]
     }
 }
+foreach net [dict keys $span] {
+    set found 0
+    foreach pool $pools { if {$net in $pool} { set found 1 } }
+    if {!$found} { error "integ1: net $net has no lane pool" }
+}
+set x -1.5
+foreach pool $pools {
+    set lanes {}
+    foreach net $pool {
+        if {![dict exists $span $net]} { continue }
+        lassign [dict get $span $net] low high
+        set index 0
+        foreach used $lanes {
+            set free 1
+            foreach range $used {
+                lassign $range a b
+                if {$low < $b + 2.0 && $high > $a - 2.0} { set free 0 }
+            }
+            if {$free} { break }
+            incr index
+        }
+        if {$index == [llength $lanes]} { lappend lanes {} }
+        lset lanes $index [concat [lindex $lanes $index] [list [list $low $high]]]
+        set lane($net) [expr {$x - 0.8 * $index}]
+    }
+    set x [expr {$x - 0.8 * [llength $lanes] - 0.8}]
+}
+
+# tracks, vias and lanes
+foreach track $tracks {
+    lassign $track net y layer east
+    set lx $lane($net)
+    switch $layer {
+        metal1 { rect metal1 [expr {$lx - 0.3}] [expr {$y - 0.2}] $east [expr {$y + 0.2}]; via1 $lx $y; via2 $lx $y }
+        metal2 { rect metal2 [expr {$lx - 0.3}] [expr {$y - 0.25}] $east [expr {$y + 0.25}]; via2 $lx $y }
+        metal4 { rect metal4 [expr {$lx - 0.3}] [expr {$y - 0.4}] $east [expr {$y + 0.4}]; via3 $lx $y }
+    }
+}
 dict for {net range} $span {
     lassign $range low high
-    set tx $trunk($net)
-    rect metal3 [expr {$tx - 0.3}] [expr {$low - 0.4}] [expr {$tx + 0.3}] [expr {$high + 0.4}]
+    set lx $lane($net)
+    rect metal3 [expr {$lx - 0.2}] [expr {$low - 0.3}] [expr {$lx + 0.2}] [expr {$high + 0.3}]
 }
+
+# LABELS
 set index 0
-foreach net [concat $ports sump sumn] {
+foreach net [concat $integ1ports sump sumn] {
+    if {![dict exists $span $net]} { error "integ1: port $net is not drawn" }
     lassign [dict get $span $net] low high
-    set tx $trunk($net)
-    rect metal3 [expr {$tx - 0.3}] [expr {$high - 0.3}] [expr {$tx + 0.3}] [expr {$high + 0.3}]
+    set lx $lane($net)
+    box values [u [expr {$lx - 0.2}]] [u [expr {$high - 0.2}]] [u [expr {$lx + 0.2}]] [u [expr {$high + 0.2}]]
     label $net c metal3
-    if {$net in $ports} {
+    if {$net in $integ1ports} {
         port make [incr index]
     }
 }
