@@ -144,7 +144,7 @@ set drawn {
     ota_fc  M1  4 1   ota_fc  M2  4 1   ota_fc  M3  4 1   ota_fc  M4  4 1   ota_fc  M5 4 1
     ota_fc  M6  3 2   ota_fc  M7  3 2   ota_fc  M8  3 2   ota_fc  M9  3 2   ota_fc  M10 3 2
     ota_fc  M11 3 2   ota_fc  M12 8 2   ota_fc  M13 8 2   ota_fc  M14 6 2   ota_fc  M15 6 2
-    ota_fc  M16 12 2  ota_fc  M17 12 2  ota_fc  M18 2 2   ota_fc  M19 2 2   ota_fc  M20 2 2
+    ota_fc  M16 8 2   ota_fc  M17 8 2   ota_fc  M18 2 2   ota_fc  M19 2 2   ota_fc  M20 2 2
     ota_fc  M21 2 2
     sw_tg   M1  2 1   sw_tg   M2  4 1   sw_n    M1  1 1
 }
@@ -206,16 +206,14 @@ proc mos {name kind w l nf gate source drain body x0 y0} {
         lappend sdpins [list $body [expr {$cx + $side * $halfx}] [expr {$cy - $half}]]
     }
 
-    # gate bar with one via a finger
+    # gate bar on metal1 only, with one via at the centre, to keep the gate's coupling
+    # to its own stripes small
     set bar [expr {$cy + $half - $top + $pad}]
     set reach [expr {max($l / 2.0 - 0.02, 0.18)}]
     set first [expr {$cx - $nf * $p / 2.0 + $p / 2.0}]
     set last [expr {$first + ($nf - 1) * $p}]
     rect metal1 [expr {$first - $reach}] $bar [expr {$last + $reach}] [expr {$bar + 0.43}]
-    for {set k 0} {$k < $nf} {incr k} {
-        via1 [expr {$first + $k * $p}] [expr {$bar + 0.215}]
-    }
-    rect metal2 [expr {$first - 0.18}] [expr {$bar + 0.035}] [expr {$last + 0.18}] [expr {$bar + 0.395}]
+    via1 $cx [expr {$bar + 0.215}]
     lappend gatepins [list $gate $cx [expr {$bar + 0.215}]]
     return [list [expr {$x0 + 2 * $halfx}] [expr {$cy + $half}]]
 }
@@ -308,19 +306,18 @@ proc row {units {sdfirst {}} {gatefirst {}}} {
 }
 
 # CAPACITOR UNITS
-# The top-plate contact is a narrow strip at the west edge of the capm (ccov), because
-# Magic extracts metal4 over the capm as metal4 to metal3 overlap, which a full contact
-# turns into about 11 fF between the plates of an 11 um unit. The bottom plate is
-# reached on the kit's via3 strip east of the capm.
-set coverage 10
+# The top-plate contact is a strip at the west edge of the capm (ccov), because Magic
+# extracts metal4 over the capm as metal4 to metal3 overlap, which a full contact turns
+# into about 11 fF between the plates of an 11 um unit. The strip is at least 0.75 um
+# wide, because narrower ones lose their via3 cuts to the cut grid wherever it falls.
+# The bottom plate is reached on the kit's via3 strip east of the capm.
+proc coverage {w} { expr {int(ceil(75.0 / ($w - 0.4)))} }
 proc mimcap {name w l x y} {
-    global coverage
-    place [kitcell mim w $w l $l ccov +$coverage] $name [expr {$x + 0.73}] $y
+    place [kitcell mim w $w l $l ccov +[coverage $w]] $name [expr {$x + 0.73}] $y
 }
 proc topstrip {w x} {
-    global coverage
     set west [expr {$x - $w / 2.0 + 0.195}]
-    return [list $west [ongrid [expr {$west + ($w - 0.4) * $coverage / 100.0 + 0.01}]]]
+    return [list $west [ongrid [expr {$west + ($w - 0.4) * [coverage $w] / 100.0 + 0.01}]]]
 }
 proc bottomstrip {w x} {
     return [list [expr {$x + $w / 2.0 + 1.16}] [expr {$x + $w / 2.0 + 1.64}]]
@@ -418,8 +415,8 @@ foreach instance $cmfbs {
 }
 caprow $list 10.2
 
-row [list [unit xota M2] [unit xota M3] [unit xota M16 1] [unit xota M17 1] \
-          [unit xota M17 2] [unit xota M16 2] [unit xota M4] [unit xota M5]] \
+row [list [unit xota M16 1] [unit xota M17 1] [unit xota M17 2] [unit xota M16 2] \
+          [unit xota M2] [unit xota M3] [unit xota M4] [unit xota M5]] \
     {} {IBP sump sumn}
 row [concat [units xtsp M1] [units xtip M1] [units xrsp M1] [units xrsn M1] [units xtin M1] [units xtsn M1]] \
     {VSS VCMI topp topn sump sumn}
@@ -598,7 +595,7 @@ foreach track $tracks {
     switch $layer {
         metal1 { rect metal1 [expr {$lx - 0.3}] [expr {$y - 0.2}] $east [expr {$y + 0.2}]; via1 $lx $y; via2 $lx $y }
         metal2 { rect metal2 [expr {$lx - 0.3}] [expr {$y - 0.25}] $east [expr {$y + 0.25}]; via2 $lx $y }
-        metal4 { rect metal4 [expr {$lx - 0.3}] [expr {$y - 0.4}] $east [expr {$y + 0.4}]; via3 $lx $y }
+        metal4 { rect metal4 [expr {$lx - 0.3}] [expr {$y - 0.25}] $east [expr {$y + 0.25}]; via3 $lx $y }
     }
 }
 dict for {net range} $span {
