@@ -1,5 +1,7 @@
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
+# Magic's rc file for the kit reads PDK_ROOT from the environment.
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/sucdelta.toml
 CORNER ?= tt
@@ -24,13 +26,20 @@ build/xschem/%.spice: xschem/%.sch
 # Magic exits 0 when its script stops on an error, so each output is removed first and
 # must be there again afterwards.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-.PHONY: layout layout-plot
+.PHONY: layout layout-plot summing
 layout: build/layout/integ1.gds
 
-build/layout/integ1.gds: layout/integ1.tcl
+# The script reads its device sizes and unit counts from these netlists.
+build/layout/integ1.gds: layout/integ1.tcl spice/integ1.spice build/xschem/ota_fc.spice build/xschem/cmfb_sc.spice \
+		build/xschem/sw_tg.spice build/xschem/sw_n.spice
 	@rm -f $@
 	$(MAGIC) $< < /dev/null
 	@test -s $@
+
+# Wiring on each summing node of the extracted core, against 2.7% of Cs1 + Ci1 (121 fF).
+summing: layout
+	signoff extract signoff/integ1.toml integ1
+	tclsh scripts/summing_cap.tcl build/extracted/integ1.spice 121
 
 layout-plot: build/layout/integ1.gds
 	@rm -f doc/plots/integ1_layout.png

@@ -1,0 +1,4 @@
+* integ1, extracted by Magic
+.subckt integ1 VSS OUTP OUTN
+Cw0 OUTP sump 1.2e-14
+Cw3 VSS sumn 3.0e-15
