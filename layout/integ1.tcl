@@ -175,9 +175,29 @@ proc units {instance args} {
     return $list
 }
 
+# CAPACITOR UNITS
+# The top-plate contact is a strip at the west edge of the capm (ccov), because Magic
+# extracts metal4 over the capm as metal4 to metal3 overlap, which a full contact turns
+# into about 11 fF between the plates of an 11 um unit. The strip is at least 0.75 um
+# wide, because narrower ones lose their via3 cuts to the cut grid wherever it falls.
+# The bottom plate is reached on the kit's via3 strip east of the capm.
+proc coverage {w} { expr {int(ceil(75.0 / ($w - 0.4)))} }
+proc mimcap {name w l x y} {
+    place [kitcell mim w $w l $l ccov +[coverage $w]] $name [expr {$x + 0.73}] $y
+}
+proc topstrip {w x} {
+    set west [expr {$x - $w / 2.0 + 0.195}]
+    return [list $west [ongrid [expr {$west + ($w - 0.4) * [coverage $w] / 100.0 + 0.01}]]]
+}
+proc bottomstrip {w x} {
+    return [list [expr {$x + $w / 2.0 + 1.16}] [expr {$x + $w / 2.0 + 1.64}]]
+}
+
 # ROWS
 # Gates are contacted on top only, so that every source and drain stripe runs down on
 # metal1 to its own metal2 track under the row. Gate tracks are metal1 above the row.
+# A capacitor in a row drops each plate to its track: the bottom plate on its own
+# metal3, the top plate on metal4 to a via3 clear of the capm and then on metal3.
 # Tracks reach west to the lane of their net, which is chosen once every pin is known.
 set tracks {}     ;# net y layer x_east
 set pins {}       ;# net y layer, where a lane must land
@@ -225,10 +245,11 @@ proc farthest {name net x} {
     }
 }
 
-# Nets named in first take the levels nearest the row, in that order.
+# Nets named in first take the levels nearest the row, in that order, and a dash in
+# first leaves a level empty.
 proc levels {nets first} {
     set list {}
-    foreach net $first { if {$net in $nets} { lappend list $net } }
+    foreach net $first { if {$net in $nets || $net eq "-"} { lappend list $net } }
     foreach net $nets { if {$net ni $list} { lappend list $net } }
     return $list
 }
@@ -244,11 +265,17 @@ proc row {units {sdfirst {}} {gatefirst {}}} {
     set sdnets {}
     set gatenets {}
     foreach unit $units {
-        lassign $unit name kind w l nf gate source drain body
-        foreach net [list $source $drain $body] {
+        if {[lindex $unit 1] eq "mim"} {
+            lassign $unit name kind w l upper lower
+            set plates [list $upper $lower]
+        } else {
+            lassign $unit name kind w l nf gate source drain body
+            set plates [list $source $drain $body]
+            if {$gate ni $gatenets} { lappend gatenets $gate }
+        }
+        foreach net $plates {
             if {$net ni $sdnets} { lappend sdnets $net }
         }
-        if {$gate ni $gatenets} { lappend gatenets $gate }
     }
     set sdnets [levels $sdnets $sdfirst]
     set gatenets [levels $gatenets $gatefirst]
@@ -258,6 +285,7 @@ proc row {units {sdfirst {}} {gatefirst {}}} {
     set x 0.0
     set top $y0
     set previous ""
+    set cappins {}
     foreach unit $units {
         lassign $unit name kind w l nf gate source drain body
         set well [list [string index $kind 0] $body]
@@ -265,7 +293,18 @@ proc row {units {sdfirst {}} {gatefirst {}}} {
         if {$previous ne ""} {
             set x [expr {$x + ($well eq $previous ? 1.0 : 2.2)}]
         }
-        lassign [mos {*}$unit $x $y0] right height
+        if {$kind eq "mim"} {
+            lassign $unit name kind w l upper lower
+            set cx [expr {$x + $w / 2.0 + 0.2}]
+            set cy [expr {$y0 + $l / 2.0 + 2.0}]
+            mimcap $name $w $l $cx $cy
+            lappend cappins [list $upper $lower $w $l $cx $cy]
+            set right [expr {$cx + $w / 2.0 + 1.66}]
+            set height [expr {$cy + $l / 2.0 + 0.2}]
+            set well mim
+        } else {
+            lassign [mos {*}$unit $x $y0] right height
+        }
         if {$well eq $previous && [string index $kind 0] eq "p"} {
             rect nwell $left [expr {$y0 - 0.265}] $x [expr {min($height, $lastheight) + 0.265}]
         }
@@ -284,7 +323,25 @@ proc row {units {sdfirst {}} {gatefirst {}}} {
         via1 $px $ty
         farthest extent $net $px
     }
+    foreach pin $cappins {
+        lassign $pin upper lower w l cx cy
+        lassign [topstrip $w $cx] s1 s2
+        set tx [expr {($s1 + $s2) / 2.0}]
+        set vy [expr {$cy - $l / 2.0 - 1.6}]
+        set ty [expr {$y0 - 0.9 - 0.8 * [lsearch $sdnets $upper]}]
+        rect metal4 $s1 [expr {$vy - 0.21}] $s2 [expr {$cy - $l / 2.0 + 0.5}]
+        via3 $tx $vy
+        rect metal3 [expr {$tx - 0.2}] $ty [expr {$tx + 0.2}] $vy
+        via2 $tx $ty
+        farthest extent $upper $tx
+        set bx [expr {$cx + $w / 2.0 + 1.31}]
+        set ty [expr {$y0 - 0.9 - 0.8 * [lsearch $sdnets $lower]}]
+        rect metal3 [expr {$bx - 0.35}] [expr {$ty - 0.19}] [expr {$bx + 0.35}] [expr {$cy - $l / 2.0}]
+        via2 $bx $ty
+        farthest extent $lower $bx
+    }
     foreach net $sdnets {
+        if {$net eq "-"} { continue }
         set ty [expr {$y0 - 0.9 - 0.8 * [lsearch $sdnets $net]}]
         lappend tracks [list $net $ty metal2 [expr {[dict get $extent $net] + 0.25}]]
     }
@@ -299,74 +356,11 @@ proc row {units {sdfirst {}} {gatefirst {}}} {
         farthest extent $net $px
     }
     foreach net $gatenets {
+        if {$net eq "-"} { continue }
         set ty [expr {$top + 0.9 + 0.8 * [lsearch $gatenets $net]}]
         lappend tracks [list $net $ty metal1 [expr {[dict get $extent $net] + 0.2}]]
     }
     set rowtop [expr {$top + 0.9 + 0.8 * [llength $gatenets]}]
-}
-
-# CAPACITOR UNITS
-# The top-plate contact is a strip at the west edge of the capm (ccov), because Magic
-# extracts metal4 over the capm as metal4 to metal3 overlap, which a full contact turns
-# into about 11 fF between the plates of an 11 um unit. The strip is at least 0.75 um
-# wide, because narrower ones lose their via3 cuts to the cut grid wherever it falls.
-# The bottom plate is reached on the kit's via3 strip east of the capm.
-proc coverage {w} { expr {int(ceil(75.0 / ($w - 0.4)))} }
-proc mimcap {name w l x y} {
-    place [kitcell mim w $w l $l ccov +[coverage $w]] $name [expr {$x + 0.73}] $y
-}
-proc topstrip {w x} {
-    set west [expr {$x - $w / 2.0 + 0.195}]
-    return [list $west [ongrid [expr {$west + ($w - 0.4) * [coverage $w] / 100.0 + 0.01}]]]
-}
-proc bottomstrip {w x} {
-    return [list [expr {$x + $w / 2.0 + 1.16}] [expr {$x + $w / 2.0 + 1.64}]]
-}
-
-# A row of small units, each plate dropping to its own track under the row: the bottom
-# plate on its own metal3, the top plate on metal4 to a via3 clear of the capm.
-proc caprow {caps pitch} {
-    global rowtop tracks
-    set nets {}
-    foreach cap $caps {
-        lassign $cap name w top bottom
-        foreach net [list $top $bottom] { if {$net ni $nets} { lappend nets $net } }
-    }
-    set y0 [expr {$rowtop + 1.3 + 0.8 * [llength $nets]}]
-    set extent [dict create]
-    set x 0.0
-    set height 0.0
-    foreach cap $caps {
-        lassign $cap name w top bottom
-        set cx [expr {$x + $w / 2.0 + 0.2}]
-        set cy [expr {$y0 + $w / 2.0 + 2.0}]
-        mimcap $name $w $w $cx $cy
-        set height [expr {max($height, $cy + $w / 2.0 + 0.2)}]
-
-        # top plate
-        lassign [topstrip $w $cx] s1 s2
-        set tx [expr {($s1 + $s2) / 2.0}]
-        set vy [expr {$cy - $w / 2.0 - 1.6}]
-        rect metal4 $s1 [expr {$vy - 0.21}] $s2 [expr {$cy - $w / 2.0 + 0.5}]
-        via3 $tx $vy
-        set ty [expr {$y0 - 0.9 - 0.8 * [lsearch $nets $top]}]
-        rect metal3 [expr {$tx - 0.2}] $ty [expr {$tx + 0.2}] $vy
-        via2 $tx $ty
-        farthest extent $top $tx
-
-        # bottom plate
-        set bx [expr {$cx + $w / 2.0 + 1.31}]
-        set ty [expr {$y0 - 0.9 - 0.8 * [lsearch $nets $bottom]}]
-        rect metal3 [expr {$bx - 0.35}] [expr {$ty - 0.19}] [expr {$bx + 0.35}] [expr {$cy - $w / 2.0}]
-        via2 $bx $ty
-        farthest extent $bottom $bx
-        set x [expr {$x + $pitch}]
-    }
-    foreach net $nets {
-        set ty [expr {$y0 - 0.9 - 0.8 * [lsearch $nets $net]}]
-        lappend tracks [list $net $ty metal2 [expr {[dict get $extent $net] + 0.25}]]
-    }
-    set rowtop $height
 }
 
 cellname create integ1
@@ -375,12 +369,12 @@ box values 0 0 0 0
 
 # TRANSISTOR ROWS
 # From the bottom: the source pairs, the P cascodes with the bias diode, the CMFB sinks
-# with the N cascodes, the fixed sinks, the switches, the CMFB capacitors, the input pair
-# with the tail, and the top-plate and reset switches last, under the array, so that
-# the summing nodes stay short. Sink halves and the input pair are ABBA, the cascodes
-# and source pairs alternate.
+# with the N cascodes, the fixed sinks, the two CMFB cells, the bottom-plate switches,
+# the input pair with the tail, and the top-plate and reset switches last, under the
+# array, so that the summing nodes stay short.
+# Sink halves and the input pair are ABBA, the cascodes and source pairs alternate.
 set switches {xinp xrpp xrnp xrnn xrpn xinn xrso}
-set cmfbs {xcmfb1 xcmfb2}
+set topswitches {xtsp xtip xrsp xrsn xtin xtsn}
 set cmfbswitches {M1 M3 M5 M7 M9 M11 M13 M15 M17 M19}
 
 row [list [unit xota M6 1] [unit xota M9 1] [unit xota M7 1] [unit xota M10 1] [unit xota M8 1] [unit xota M11 1]]
@@ -390,36 +384,34 @@ row [list [unit xota M20 1] [unit xota M21 1] [unit xota M21 2] [unit xota M20 2
           [unit xota M14 1] [unit xota M15 1] [unit xota M14 2] [unit xota M15 2]]
 row [list [unit xota M18 1] [unit xota M19 1] [unit xota M19 2] [unit xota M18 2]]
 
-set list {}
-foreach instance $cmfbs {
+# One row a CMFB cell, its capacitors beside its switches, so that its inner nets need
+# no lanes. The sense pair comes first.
+foreach instance {xcmfb1 xcmfb2} {
+    set list {}
     foreach device $cmfbswitches { lappend list [unit $instance $device] }
-}
-foreach instance $switches { lappend list [unit $instance M1] }
-row $list
-set list {}
-foreach instance $cmfbs {
     foreach device $cmfbswitches { lappend list [unit $instance M[expr {[string range $device 1 end] + 1}]] }
-}
-foreach instance $switches { lappend list [unit $instance M2] }
-row $list
-
-# CMFB capacitors, sense pair first
-set list {}
-foreach instance $cmfbs {
     lassign [dict get $instances $instance] cell
     foreach device {C1 C2 C3 C4 C5 C6} {
         lassign [dict get $leaf($cell) $device] kind w l pins
-        if {$w != $l} { error "$instance $device: the CMFB capacitors are drawn square" }
-        lappend list [list ${instance}_$device $w [net $instance [lindex $pins 0]] [net $instance [lindex $pins 1]]]
+        lappend list [list ${instance}_$device mim $w $l [net $instance [lindex $pins 0]] [net $instance [lindex $pins 1]]]
     }
+    row $list
 }
-caprow $list 10.2
+
+set list {}
+foreach instance $switches { lappend list [unit $instance M1] }
+foreach instance $switches { lappend list [unit $instance M2] }
+row $list
 
 row [list [unit xota M16 1] [unit xota M17 1] [unit xota M17 2] [unit xota M16 2] \
           [unit xota M2] [unit xota M3] [unit xota M4] [unit xota M5]] \
-    {} {IBP sump sumn}
-row [concat [units xtsp M1] [units xtip M1] [units xrsp M1] [units xrsn M1] [units xtin M1] [units xtsn M1]] \
-    {VSS VCMI topp topn sump sumn}
+    {} {IBP sump - sumn}
+
+# The summing-node tracks lie lowest, next to the input pair's gate tracks, and an
+# empty level parts the two summing nodes in both rows.
+set list {}
+foreach instance $topswitches { lappend list [unit $instance M1] }
+row $list {VSS VCMI topp topn sump - sumn}
 
 # CAPACITOR ARRAY
 # Columns of Ci1p, Ci1n, a cross-coupled pair of Cs columns, Ci1n, Ci1p, inside a ring of
