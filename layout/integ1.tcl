@@ -59,6 +59,9 @@ foreach cell {ota_fc cmfb_sc sw_tg sw_n} {
         set kind $kindof([lindex $card $at])
         set pins [lrange $card 1 [expr {$at - 1}]]
         if {[llength $pins] != ($kind eq "mim" ? 2 : 4)} { error "$file: pins of: $card" }
+        foreach key {m mult MF} {
+            if {![catch {parameter $card $key} value] && $value != 1} { error "$file: multiplied device: $card" }
+        }
         dict set leaf($cell) [string range [lindex $card 0] 1 end] \
             [list $kind [parameter $card W] [parameter $card L] $pins]
     }
