@@ -172,12 +172,6 @@ proc unit {instance device {index 1}} {
     return [list ${instance}_${device}_$index $kind $w $length $fingers {*}$nets]
 }
 
-proc units {instance args} {
-    set list {}
-    foreach device $args { lappend list [unit $instance $device] }
-    return $list
-}
-
 # CAPACITOR UNITS
 # The top-plate contact is a strip at the west edge of the capm (ccov), because Magic
 # extracts metal4 over the capm as metal4 to metal3 overlap, which a full contact turns
@@ -203,7 +197,6 @@ proc bottomstrip {w x} {
 # metal3, the top plate on metal4 to a via3 clear of the capm and then on metal3.
 # Tracks reach west to the lane of their net, which is chosen once every pin is known.
 set tracks {}     ;# net y layer x_east
-set pins {}       ;# net y layer, where a lane must land
 set rowtop 0.0
 
 proc mos {name kind w l nf gate source drain body x0 y0} {
@@ -260,7 +253,7 @@ proc levels {nets first} {
 # Units of the same polarity and body sit closer, and P units of one body share their
 # n-well across the gap.
 proc row {units {sdfirst {}} {gatefirst {}}} {
-    global rowtop sdpins gatepins pins tracks
+    global rowtop sdpins gatepins tracks
     set sdpins {}
     set gatepins {}
 
@@ -517,7 +510,6 @@ foreach place $ring {
 lassign [spot -1 -1] cx cy
 set vy [dict get $busy VSS]
 rect metal3 [expr {$cx - 2.0}] [expr {$vy - 0.21}] [expr {$cx + 2.0}] $cy
-lappend pins [list VSS $vy metal4]
 lappend tracks [list VSS $vy metal4 [expr {$cx + 0.5}]]
 via3 $cx $vy
 
