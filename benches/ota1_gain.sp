@@ -13,12 +13,15 @@ rrp vrpsrc vrefp 10
 vrn vrnsrc 0 {vrefn}
 rrn vrnsrc vrefn 10
 
-* TRIM AT CODE 8
-vtrim3 trim3 0 {vdd}
-vtrim0 trimlow 0 0
-rt0 trimlow trim0 1k
-rt1 trimlow trim1 1k
-rt2 trimlow trim2 1k
+* TRIMMED CODE
+vb0 b0 0 {vdd*bit0}
+vb1 b1 0 {vdd*bit1}
+vb2 b2 0 {vdd*bit2}
+vb3 b3 0 {vdd*bit3}
+rb0 b0 trim0 1k
+rb1 b1 trim1 1k
+rb2 b2 trim2 1k
+rb3 b3 trim3 1k
 
 * CLOCK AND DECISIONS
 * Phase 2 is stretched to 400 ns so each step settles far below the gain error.

@@ -1,6 +1,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here settle_bench.tcl]
 source [file join $here swing_gain.tcl]
+source [file join $here gain_bench.tcl]
 source [file join $here margin.tcl]
 source [file join $here spectrum.tcl]
 
@@ -97,7 +98,7 @@ proc model::parameters {folder code {noisy 1}} {
     variable phase
 
     # OTA1 GAIN OVER THE SWING
-    set levels [swing::read_levels [model::deck $folder ota1_gain {}]]
+    set levels [gain::levels $folder $code]
     set curve {}
     foreach level [lsort -real -index 0 $levels] {
         lassign $level out x
