@@ -84,14 +84,108 @@ proc settle::rising {times values level after} {
 
 # LARGE-SIGNAL FIGURES OF A STEP
 # The model takes the settling of a step as a wrong-way kick, slewing, and a single pole. The time constant
-# is read from the tail, between the last exits from the 1% and the 0.1% bands.
-proc settle::time_constant {times values start expected {held ""}} {
-    set wide [settle::measure $times $values $start $expected $held 0.01]
-    set narrow [settle::measure $times $values $start $expected $held 0.001]
-    if {$narrow <= $wide} {
-        error "settle: the tail from the 1% to the 0.1% band takes no time"
+# is fitted to the small-signal tail: from the end of slewing, or from the last peak of the error if the
+# step overshoots, down to a floor of the step (5e-4 by default, under the 0.1% band and above the
+# simulator's ripple). The fit is a least-squares line through the log of the error there.
+proc settle::time_constant {times values start expected {held ""} {floor 5e-4}} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "settle: times and values differ in length or are too short"
     }
-    return [expr {($narrow - $wide) / log(10.0)}]
+    if {$held eq ""} {
+        set held $start
+    }
+    set initial [settle::at $times $values $held]
+    set final [lindex $values end]
+    set step [expr {$final - $initial}]
+    if {abs($step - $expected) > 0.01 * abs($expected)} {
+        error [format "settle: the step is %.4g V, not within 1%% of %.4g V" $step $expected]
+    }
+
+    # END OF SLEWING
+    set slewed [settle::slew_end $times $values $start $expected]
+
+    # TAIL DOWN TO THE FLOOR
+    # The last peak of the error before the floor is the overshoot's, if there is one.
+    set tail {}
+    set peak 0
+    set under [lindex $times end]
+    foreach time $times value $values {
+        if {$time < $slewed} {
+            continue
+        }
+        set error [expr {abs(($value - $final) / $step)}]
+        if {$error < $floor} {
+            set under $time
+            break
+        }
+        if {[llength $tail] > 0 && $error > [lindex $tail end 1]} {
+            set peak [llength $tail]
+        }
+        lappend tail [list $time $error]
+    }
+
+    # Once under the floor the error must stay within twice it, or the tail is ringing rather than settled.
+    # The final value is the last sample, so every trace falls under the floor at last.
+    foreach time $times value $values {
+        if {$time > $under && abs(($value - $final) / $step) > 2 * $floor} {
+            error "settle: the error rises from the floor again at $time"
+        }
+    }
+    set tail [lrange $tail $peak end]
+    if {[llength $tail] < 3 || [lindex $tail 0 1] < exp(1.0) * $floor} {
+        error "settle: the tail from the end of slewing to the floor is too short to fit"
+    }
+
+    # LEAST-SQUARES FIT OF THE LOG
+    set count [llength $tail]
+    set sum_t 0.0
+    set sum_y 0.0
+    foreach point $tail {
+        lassign $point time error
+        set sum_t [expr {$sum_t + $time}]
+        set sum_y [expr {$sum_y + log($error)}]
+    }
+    set mean_t [expr {$sum_t / $count}]
+    set mean_y [expr {$sum_y / $count}]
+    set sum_ty 0.0
+    set sum_tt 0.0
+    foreach point $tail {
+        lassign $point time error
+        set sum_ty [expr {$sum_ty + ($time - $mean_t) * (log($error) - $mean_y)}]
+        set sum_tt [expr {$sum_tt + ($time - $mean_t) ** 2}]
+    }
+    set slope [expr {$sum_ty / $sum_tt}]
+    if {$slope >= 0} {
+        error "settle: the tail does not decay"
+    }
+    return [expr {-1.0 / $slope}]
+}
+
+# The last time after the start at which the slope in the direction of the step, over a window, is at
+# least half the slew rate. A step that never slews ends its slewing at once.
+proc settle::slew_end {times values start expected {window 6e-9}} {
+    set half [expr {[settle::slew_rate $times $values $start $expected $window] / 2.0}]
+    set sign [expr {$expected < 0 ? -1.0 : 1.0}]
+    set count [llength $times]
+    set last 0
+    set end $start
+    for {set index 0} {$index < $count} {incr index} {
+        set t0 [lindex $times $index]
+        if {$t0 < $start} {
+            continue
+        }
+        while {$last < $count - 1 && [lindex $times $last] < $t0 + $window} {
+            incr last
+        }
+        set t1 [lindex $times $last]
+        if {$t1 < $t0 + $window} {
+            break
+        }
+        if {$sign * ([lindex $values $last] - [lindex $values $index]) / ($t1 - $t0) >= $half} {
+            set end $t1
+        }
+    }
+    return $end
 }
 
 # Steepest slope in the direction of the step, over a window, in V/s.

@@ -33,7 +33,9 @@ proc settle::bench {folder} {
     lassign [settle::run_step $folder $code] times vout start held
     set seconds [settle::measure $times $vout $start $expected $held]
     set step [expr {[lindex $vout end] - [settle::at $times $vout $held]}]
-    return [list $code $seconds $step]
+    set tau [settle::time_constant $times $vout $start $expected $held]
+    set slew [settle::slew_rate $times $vout $start $expected]
+    return [list $code $seconds $step $tau $slew]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
@@ -41,9 +43,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr $result
         exit 1
     }
-    lassign $result code seconds step
+    lassign $result code seconds step tau slew
     puts "code = $code"
     puts [format "settle_ns = %.3f" [expr {$seconds * 1e9}]]
     puts [format "step_v = %.5f" $step]
+    puts [format "tau_ns = %.3f" [expr {$tau * 1e9}]]
+    puts [format "slew_v_per_us = %.2f" [expr {$slew * 1e-6}]]
     puts [format "cpu_s = %.2f" $spice::cpu_seconds]
 }
