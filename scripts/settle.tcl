@@ -84,81 +84,76 @@ proc settle::rising {times values level after} {
 
 # LARGE-SIGNAL FIGURES OF A STEP
 # The model takes the settling of a step as a wrong-way kick, slewing, and a single pole. The time constant
-# is fitted to the small-signal tail: from the end of slewing, or from the last peak of the error if the
-# step overshoots, down to a floor of the step (5e-4 by default, under the 0.1% band and above the
-# simulator's ripple). The fit is a least-squares line through the log of the error there.
-proc settle::time_constant {times values start expected {held ""} {floor 5e-4}} {
-    if {[llength $times] != [llength $values] || [llength $times] < 2} {
-        error "settle: times and values differ in length or are too short"
-    }
+# is fitted to the small-signal tail, from the end of slewing to the last exit from the 0.1% band, as the
+# least-squares exponential through the error itself. A fit of the log of the error would be thrown by the
+# zero crossing of a step that overshoots and by the simulator's ripple near the final value.
+proc settle::time_constant {times values start expected {held ""}} {
+    set settled [expr {$start + [settle::measure $times $values $start $expected $held]}]
     if {$held eq ""} {
         set held $start
     }
-    set initial [settle::at $times $values $held]
     set final [lindex $values end]
-    set step [expr {$final - $initial}]
-    if {abs($step - $expected) > 0.01 * abs($expected)} {
-        error [format "settle: the step is %.4g V, not within 1%% of %.4g V" $step $expected]
-    }
-
-    # END OF SLEWING
+    set step [expr {$final - [settle::at $times $values $held]}]
     set slewed [settle::slew_end $times $values $start $expected]
 
-    # TAIL DOWN TO THE FLOOR
-    # The last peak of the error before the floor is the overshoot's, if there is one.
+    # TAIL
     set tail {}
-    set peak 0
-    set under [lindex $times end]
     foreach time $times value $values {
-        if {$time < $slewed} {
-            continue
+        if {$time >= $slewed && $time <= $settled} {
+            lappend tail [list [expr {$time - $slewed}] [expr {($value - $final) / $step}]]
         }
-        set error [expr {abs(($value - $final) / $step)}]
-        if {$error < $floor} {
-            set under $time
-            break
-        }
-        if {[llength $tail] > 0 && $error > [lindex $tail end 1]} {
-            set peak [llength $tail]
-        }
-        lappend tail [list $time $error]
+    }
+    if {[llength $tail] < 3} {
+        error "settle: the tail from the end of slewing to the band is too short to fit"
     }
 
-    # Once under the floor the error must stay within twice it, or the tail is ringing rather than settled.
-    # The final value is the last sample, so every trace falls under the floor at last.
-    foreach time $times value $values {
-        if {$time > $under && abs(($value - $final) / $step) > 2 * $floor} {
-            error "settle: the error rises from the floor again at $time"
+    # FIT
+    # A coarse scan of the time constant from 0.1 ns to 1 us, then a golden-section search between the
+    # neighbours of the best point.
+    set best 0
+    set scan {}
+    for {set index 0} {$index <= 80} {incr index} {
+        set tau [expr {1e-10 * 10 ** ($index / 20.0)}]
+        lappend scan $tau
+        if {[settle::residual $tail $tau] < [settle::residual $tail [lindex $scan $best]]} {
+            set best $index
         }
     }
-    set tail [lrange $tail $peak end]
-    if {[llength $tail] < 3 || [lindex $tail 0 1] < exp(1.0) * $floor} {
-        error "settle: the tail from the end of slewing to the floor is too short to fit"
+    if {$best == 0 || $best == 80} {
+        error "settle: the tail's time constant lies outside 0.1 ns to 1 us"
     }
+    set low [expr {log([lindex $scan [expr {$best - 1}]])}]
+    set high [expr {log([lindex $scan [expr {$best + 1}]])}]
+    set ratio [expr {(sqrt(5.0) - 1) / 2}]
+    while {$high - $low > 1e-7} {
+        set left [expr {$high - $ratio * ($high - $low)}]
+        set right [expr {$low + $ratio * ($high - $low)}]
+        if {[settle::residual $tail [expr {exp($left)}]] < [settle::residual $tail [expr {exp($right)}]]} {
+            set high $right
+        } else {
+            set low $left
+        }
+    }
+    return [expr {exp(($low + $high) / 2)}]
+}
 
-    # LEAST-SQUARES FIT OF THE LOG
-    set count [llength $tail]
-    set sum_t 0.0
-    set sum_y 0.0
-    foreach point $tail {
+# The squared error of the best exponential of a time constant through {time error} points.
+proc settle::residual {points tau} {
+    set weight 0.0
+    set product 0.0
+    foreach point $points {
         lassign $point time error
-        set sum_t [expr {$sum_t + $time}]
-        set sum_y [expr {$sum_y + log($error)}]
+        set shape [expr {exp(-$time / $tau)}]
+        set weight [expr {$weight + $shape * $shape}]
+        set product [expr {$product + $error * $shape}]
     }
-    set mean_t [expr {$sum_t / $count}]
-    set mean_y [expr {$sum_y / $count}]
-    set sum_ty 0.0
-    set sum_tt 0.0
-    foreach point $tail {
+    set amplitude [expr {$product / $weight}]
+    set sum 0.0
+    foreach point $points {
         lassign $point time error
-        set sum_ty [expr {$sum_ty + ($time - $mean_t) * (log($error) - $mean_y)}]
-        set sum_tt [expr {$sum_tt + ($time - $mean_t) ** 2}]
+        set sum [expr {$sum + ($error - $amplitude * exp(-$time / $tau)) ** 2}]
     }
-    set slope [expr {$sum_ty / $sum_tt}]
-    if {$slope >= 0} {
-        error "settle: the tail does not decay"
-    }
-    return [expr {-1.0 / $slope}]
+    return $sum
 }
 
 # The last time after the start at which the slope in the direction of the step, over a window, is at

@@ -99,17 +99,17 @@ test settle-tau-long-slew {slewing for 100 ns into a pole of 5 ns gives 5 ns, no
     format %.2f [expr {1e9 * [settle::time_constant $times $values 10e-9 0.5]}]
 } -result 5.00
 
-test settle-tau-overshoot {an overshoot of 1% that decays with 4 ns is fitted from its peak, 4 ns} -body {
+test settle-tau-overshoot {an overshoot of 1% that decays with 4 ns after slewing gives 4 ns, rising or falling} -body {
     lassign [step_trace {@s < 20e-9 ? 0.02525e9 * @s : 0.5 + 0.005 * exp(-(@s - 20e-9) / 4e-9)}] times values
     lassign [step_trace {@s < 20e-9 ? -0.02525e9 * @s : -0.5 - 0.005 * exp(-(@s - 20e-9) / 4e-9)}] times falling
     list [format %.2f [expr {1e9 * [settle::time_constant $times $values 10e-9 0.5]}]] \
         [format %.2f [expr {1e9 * [settle::time_constant $times $falling 10e-9 -0.5]}]]
 } -result {4.00 4.00}
 
-test settle-tau-doublet {a doublet of 10% at 30 ns holds the tail above the floor, so the fit reads 28.31 ns, near the slow pole} -body {
+test settle-tau-doublet {a doublet of 10% at 30 ns, which no single pole describes, is fitted between its poles, 14.58 ns} -body {
     lassign [step_trace {0.5 * (1 - 0.9 * exp(-@s / 5e-9) - 0.1 * exp(-@s / 30e-9))}] times values
     format %.2f [expr {1e9 * [settle::time_constant $times $values 10e-9 0.5]}]
-} -result 28.31
+} -result 14.58
 
 test settle-tau-kick {a wrong-way kick before slewing leaves the tail's 5 ns} -body {
     lassign [step_trace {@s < 1e-9 ? -0.25e9 * @s : (@s < 33.5e-9 ? -0.25 + 0.02e9 * (@s - 1e-9) : 0.5 - 0.1 * exp(-(@s - 33.5e-9) / 5e-9))}] times values
@@ -121,12 +121,12 @@ test settle-tau-stuck {a stuck output is no step and gives no time constant} -bo
     settle::time_constant $times $values 10e-9 0.5
 } -returnCodes error -match glob -result {*not within 1% of 0.5 V*}
 
-test settle-tau-ringing {a trace that rings above the floor to the end fails} -body {
+test settle-tau-ringing {a trace that rings outside the band to the end fails} -body {
     lassign [step_trace {0.5 * (1 - exp(-@s / 10e-9)) + 0.002 * sin(@s / 3e-9)}] times values
     settle::time_constant $times $values 10e-9 0.5
-} -returnCodes error -match glob -result {*rises from the floor again*}
+} -returnCodes error -match glob -result {*never enters the band*}
 
-test settle-tau-short {a step that jumps to within the floor leaves no tail to fit} -body {
+test settle-tau-short {a step that jumps into the band leaves no tail to fit} -body {
     lassign [step_trace {@s > 0 ? 0.5 : 0.0}] times values
     settle::time_constant $times $values 10e-9 0.5
 } -returnCodes error -match glob -result {*too short to fit*}
@@ -139,7 +139,7 @@ test settle-tau-garbled {a sample that is no number fails} -body {
     lassign [step_trace {0.5 * (1 - exp(-@s / 10e-9))}] times values
     lset values 400 0.4x
     settle::time_constant $times $values 10e-9 0.5
-} -returnCodes error -match glob -result {*}
+} -returnCodes error -match glob -result {*non-numeric*}
 
 test settle-slew {the ramp gives 20 V/us} -body {
     lassign [step_trace $slewed] times values

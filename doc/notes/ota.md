@@ -49,3 +49,7 @@ ota1_gain took the lowest gain over interval centres inside +-0.85 V. Those cent
 
 With the true end-of-swing gain, the cascodes were the first devices to leave saturation at +-0.85 V, while the sinks and sources kept 0.12 to 0.16 V above their saturation voltage. The cascodes were widened (PMOS 120, NMOS 60), the triode replicas in bias that set the source and sink headroom were widened (PMOS 3.0 um, NMOS 2.0 um) to give the cascodes the room, and the cascode replicas followed. A first try with the NMOS triode at 3.0 um left the sinks 15 to 35 mV from triode and cost 6 dB of gain at mid-swing, so it was backed off. The lowest gain over the swing on the schematic is now 57.1 dB at ff_hot and 56.4 dB at the fast, hot crossing at 1.7 V.
 
+
+## Slew rate
+
+integ1_settle reads the steepest slope of its step over 6 ns. On the schematic at each corner's trimmed code it is 32.5 to 44.0 V/us differential, or 16.3 to 22.0 V/us a side, lowest at ss_cold, against the 20 V/us a side of the plan. We keep the measured slew rate and do not raise the tail current for it. The settling row is met with 24 ns to spare at the slowest corner (56.2 ns at ss_hot against 80 ns), and the model takes the slew rate that the step gives at each corner, so the SNDR rows already carry its effect.
