@@ -84,14 +84,103 @@ proc settle::rising {times values level after} {
 
 # LARGE-SIGNAL FIGURES OF A STEP
 # The model takes the settling of a step as a wrong-way kick, slewing, and a single pole. The time constant
-# is read from the tail, between the last exits from the 1% and the 0.1% bands.
+# is fitted to the small-signal tail, from the end of slewing to the last exit from the 0.1% band, as the
+# least-squares exponential through the error itself. A fit of the log of the error would be thrown by the
+# zero crossing of a step that overshoots and by the simulator's ripple near the final value.
 proc settle::time_constant {times values start expected {held ""}} {
-    set wide [settle::measure $times $values $start $expected $held 0.01]
-    set narrow [settle::measure $times $values $start $expected $held 0.001]
-    if {$narrow <= $wide} {
-        error "settle: the tail from the 1% to the 0.1% band takes no time"
+    set settled [expr {$start + [settle::measure $times $values $start $expected $held]}]
+    if {$held eq ""} {
+        set held $start
     }
-    return [expr {($narrow - $wide) / log(10.0)}]
+    set final [lindex $values end]
+    set step [expr {$final - [settle::at $times $values $held]}]
+    set slewed [settle::slew_end $times $values $start $expected]
+
+    # TAIL
+    set tail {}
+    foreach time $times value $values {
+        if {$time >= $slewed && $time <= $settled} {
+            lappend tail [list [expr {$time - $slewed}] [expr {($value - $final) / $step}]]
+        }
+    }
+    if {[llength $tail] < 3} {
+        error "settle: the tail from the end of slewing to the band is too short to fit"
+    }
+
+    # FIT
+    # A coarse scan of the time constant from 0.1 ns to 1 us, then a golden-section search between the
+    # neighbours of the best point.
+    set best 0
+    set scan {}
+    for {set index 0} {$index <= 80} {incr index} {
+        set tau [expr {1e-10 * 10 ** ($index / 20.0)}]
+        lappend scan $tau
+        if {[settle::residual $tail $tau] < [settle::residual $tail [lindex $scan $best]]} {
+            set best $index
+        }
+    }
+    if {$best == 0 || $best == 80} {
+        error "settle: the tail's time constant lies outside 0.1 ns to 1 us"
+    }
+    set low [expr {log([lindex $scan [expr {$best - 1}]])}]
+    set high [expr {log([lindex $scan [expr {$best + 1}]])}]
+    set ratio [expr {(sqrt(5.0) - 1) / 2}]
+    while {$high - $low > 1e-7} {
+        set left [expr {$high - $ratio * ($high - $low)}]
+        set right [expr {$low + $ratio * ($high - $low)}]
+        if {[settle::residual $tail [expr {exp($left)}]] < [settle::residual $tail [expr {exp($right)}]]} {
+            set high $right
+        } else {
+            set low $left
+        }
+    }
+    return [expr {exp(($low + $high) / 2)}]
+}
+
+# The squared error of the best exponential of a time constant through {time error} points.
+proc settle::residual {points tau} {
+    set weight 0.0
+    set product 0.0
+    foreach point $points {
+        lassign $point time error
+        set shape [expr {exp(-$time / $tau)}]
+        set weight [expr {$weight + $shape * $shape}]
+        set product [expr {$product + $error * $shape}]
+    }
+    set amplitude [expr {$product / $weight}]
+    set sum 0.0
+    foreach point $points {
+        lassign $point time error
+        set sum [expr {$sum + ($error - $amplitude * exp(-$time / $tau)) ** 2}]
+    }
+    return $sum
+}
+
+# The last time after the start at which the slope in the direction of the step, over a window, is at
+# least half the slew rate. A step that never slews ends its slewing at once.
+proc settle::slew_end {times values start expected {window 6e-9}} {
+    set half [expr {[settle::slew_rate $times $values $start $expected $window] / 2.0}]
+    set sign [expr {$expected < 0 ? -1.0 : 1.0}]
+    set count [llength $times]
+    set last 0
+    set end $start
+    for {set index 0} {$index < $count} {incr index} {
+        set t0 [lindex $times $index]
+        if {$t0 < $start} {
+            continue
+        }
+        while {$last < $count - 1 && [lindex $times $last] < $t0 + $window} {
+            incr last
+        }
+        set t1 [lindex $times $last]
+        if {$t1 < $t0 + $window} {
+            break
+        }
+        if {$sign * ([lindex $values $last] - [lindex $values $index]) / ($t1 - $t0) >= $half} {
+            set end $t1
+        }
+    }
+    return $end
 }
 
 # Steepest slope in the direction of the step, over a window, in V/s.

@@ -73,3 +73,7 @@ The design keeps attempt 3. The sampled noise at every corner is in the README, 
 The second integrator's noise (`ota2_noise`, the same method on OTA2's network with Cs2 of 0.25 pF) is 366 to 464 uV a sample. Its first-order shaping leaves pi^2 / (3 x 128^3) of its power in band, referred to the input through the first integrator's gain of one half, which gives 0.9 to 1.2 uV in band. That adds 0.02 dB, so Cs2 and Ci2 stay as they are. The model injects it anyway.
 
 Chopping OTA1 would remove its flicker, 5.6 to 5.8 uV of the 13.7 to 15.9 uV in band, and leave 12.5 to 14.8 uV. That is about 1 dB, so chopping alone would not reach the 82 dB stretch row.
+
+## Slew rate
+
+integ1_settle reads the steepest slope of its step over 6 ns. On the schematic at each corner's trimmed code it is 32.5 to 44.0 V/us differential, or 16.3 to 22.0 V/us a side, lowest at ss_cold, against the 20 V/us a side of the plan. We keep the measured slew rate and do not raise the tail current for it. The settling row is met with 24 ns to spare at the slowest corner (56.2 ns at ss_hot against 80 ns), and the model takes the slew rate that the step gives at each corner, so the SNDR rows already carry its effect.
