@@ -302,7 +302,7 @@ proc row {units {sdfirst {}} {gatefirst {}}} {
             lassign [mos {*}$unit $x $y0] right height
         }
         if {$well eq $previous && [string index $kind 0] eq "p"} {
-            rect nwell $left [expr {$y0 - 0.265}] $x [expr {min($height, $lastheight) + 0.265}]
+            rect nwell $left [expr {$y0 - 0.275}] $x [expr {min($height, $lastheight) + 0.275}]
         }
         set x $right
         set top [expr {max($top, $height)}]
@@ -375,7 +375,14 @@ set cmfbswitches {M1 M3 M5 M7 M9 M11 M13 M15 M17 M19}
 
 row [list [unit xota M6 1] [unit xota M9 1] [unit xota M7 1] [unit xota M10 1] [unit xota M8 1] [unit xota M11 1]]
 row [list [unit xota M9 2] [unit xota M6 2] [unit xota M10 2] [unit xota M7 2] [unit xota M11 2] [unit xota M8 2]]
-row [list [unit xota M12 1] [unit xota M13 1] [unit xota M12 2] [unit xota M13 2] [unit xota M1]]
+# Units outside the array (the one across the outputs) sit with the P cascodes, whose drains
+# already have OUTP and OUTN tracks.
+set list [list [unit xota M12 1] [unit xota M13 1] [unit xota M12 2] [unit xota M13 2] [unit xota M1]]
+dict for {pair names} $units {
+    if {$pair in {{sump OUTP} {sumn OUTN} {topp botp} {topn botn}}} { continue }
+    foreach name $names { lappend list [list $name mim $unitw $unitl {*}$pair] }
+}
+row $list
 row [list [unit xota M20 1] [unit xota M21 1] [unit xota M21 2] [unit xota M20 2] \
           [unit xota M14 1] [unit xota M15 1] [unit xota M14 2] [unit xota M15 2]]
 row [list [unit xota M18 1] [unit xota M19 1] [unit xota M19 2] [unit xota M18 2]]

@@ -7,7 +7,7 @@ set colours {tt #1f5fa8 ss_cold #2a9d4a ss_hot #c4432b ff_hot #8a4fb0}
 
 # DATA
 proc gain_series {folder corner} {
-    set channel [open [file join $folder spec ota1_gain $corner run.log]]
+    set channel [open [file join $folder spec ota1_gain $corner ota1_gain.log]]
     set text [read $channel]
     close $channel
     set points {}
