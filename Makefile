@@ -85,7 +85,7 @@ clean:
 
 # CROSSINGS OUTSIDE THE LOCKED CORNERS
 CROSSINGS := ff_hot_low,ss_hot_passives_low,ff_cold_passives_high
-crossings: netlists
+crossings: netlists layout
 	signoff sim signoff/crossings/crossings.toml switches clkgen bias_loop ota1_loop ota2_loop trim --corner $(CROSSINGS) -j $(JOBS)
 	signoff sim signoff/crossings/crossings.toml cmp --corner $(CROSSINGS) --samples 0 -j $(JOBS)
 

@@ -8,12 +8,16 @@ rrefp refp_src refp 50
 vrefn refn_src 0 {vrefn}
 rrefn refn_src refn 50
 
-* BIAS AT CODE 8
+* BIAS AT THE TRIMMED CODE
 xbias vdd 0 refn trim0 trim1 trim2 trim3 ibp ibp_other vbpc vbnc vcmi vcmb bias
-rtrim0 trim0 0 1k
-rtrim1 trim1 0 1k
-rtrim2 trim2 0 1k
-rtrim3 vdd trim3 1k
+vb0 b0 0 {vdd*bit0}
+vb1 b1 0 {vdd*bit1}
+vb2 b2 0 {vdd*bit2}
+vb3 b3 0 {vdd*bit3}
+rb0 b0 trim0 1k
+rb1 b1 trim1 1k
+rb2 b2 trim2 1k
+rb3 b3 trim3 1k
 * diode of the other OTA
 xother ibp_other ibp_other vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 

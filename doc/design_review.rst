@@ -193,12 +193,17 @@ Review of the first signed-off release
    * - S5: the settling time constant was fitted between the 1% and 0.1% exits and read 3.5 ns at ss_hot and
        7.7 ns at ff_hot, so the model's settling error was not OTA1's
      - minor
-     - SETTLE_FIX
-     - SETTLE_SHOWN
+     - the time constant is a least-squares fit of an exponential to the error, from the end of slewing to the
+       last exit from the 0.1% band. It now orders the corners as OTA1 does (ss_hot slowest) and lies at 0.7
+       to 0.86 of the decay that a two-pole loop with ``ota1_loop``'s crossover and 75 degrees of margin gives
+     - ``tests/settle.test`` (a slewing trace returns the pole's tau, overshoot either way, a doublet, a kick);
+       ``integ1_settle``
    * - S6: integ1's configuration judged the drawn core with bias, clkgen and switch cells around it, which
        have no layout, so it ended OPEN
      - minor
-     - INTEG1_FIX
+     - the row runs on ``benches/integ1_gain.sp``, which holds integ1 alone. Its bias comes from sources at the
+       values and source resistances that the bias cell gives at the corner's trimmed code, its phases from
+       pulses with clkgen's measured delays and edges, and its next-stage load from kit devices
      - integ1 ends SIGNOFF PASS
 
 Review of the plan for the margin and the leaf layouts
@@ -227,7 +232,7 @@ Review of the plan for the margin and the leaf layouts
      - serious
      - integ1 is redrawn compact for its final sizes in this revision, with targets relative to its
        capacitors. A test compares the typed bias values with the bias cell at each corner's trimmed code
-     - integ1's configuration; TYPED_TEST
+     - integ1's configuration; ``tests/integ1_bias.test``, which reruns the bias cell at every corner
 
 Found while building
 --------------------

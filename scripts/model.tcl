@@ -117,7 +117,7 @@ proc model::parameters {folder code {noisy 1}} {
     # OTA2 IN ITS INTEGRATING PHASE
     # OTA2 is OTA1's schematic at a quarter of the currents and widths, driving a quarter of the capacitance,
     # so its slew rate and kick are taken as OTA1's. Its time constant is that of its own loop's crossover.
-    set text [model::deck $folder ota2_loop {}]
+    set text [model::deck $folder ota2_loop [trim::bits $code]]
     lassign [waveform::read [file join $folder dloop.txt] {frequency loop_re loop_im}] frequencies real imaginary
     lassign [margin::measure $frequencies $real $imaginary] -> unity
     dict set parameters gain_db2 [spice::value $text gain_min_db]
