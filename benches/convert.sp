@@ -6,7 +6,6 @@ whole modulator on transistors, DC input of a quarter of full scale
 * RST_N rises in phase 2 of cycle 71, so the synchronised reset falls just after the rising edge of cycle 73,
 * after the ramp, 10 us for the bias and 16 cycles for the CMFB
 .param trelease={tstart+71.5*tcycle}
-.param dc_input=0.25
 
 * SUPPLIES AND REFERENCES
 vdd vddsrc 0 pwl(0 0 {tramp} {vdd})
@@ -16,12 +15,15 @@ rrp vrpsrc vrefp 10
 vrn vrnsrc 0 pwl(0 0 {tramp} {vrefn})
 rrn vrnsrc vrefn 10
 
-* TRIM AT CODE 8
-vtrim3 trim3src 0 pwl(0 0 {tramp} {vdd})
-rt3 trim3src trim3 1k
-rt0 0 trim0 1k
-rt1 0 trim1 1k
-rt2 0 trim2 1k
+* TRIMMED CODE
+vb0 b0 0 pwl(0 0 {tramp} {vdd*bit0})
+vb1 b1 0 pwl(0 0 {tramp} {vdd*bit1})
+vb2 b2 0 pwl(0 0 {tramp} {vdd*bit2})
+vb3 b3 0 pwl(0 0 {tramp} {vdd*bit3})
+rb0 b0 trim0 1k
+rb1 b1 trim1 1k
+rb2 b2 trim2 1k
+rb3 b3 trim3 1k
 
 * CLOCK, RESET AND INPUT
 vclk clksrc 0 pulse(0 {vdd} {tstart} 0.2n 0.2n {tcycle/2-0.2n} {tcycle})
@@ -72,7 +74,9 @@ let replica_release_ua = abs(replica_release) * 1e6
 let replica_final_ua = abs(replica_final) * 1e6
 let bias_ok = abs(replica_release / replica_final - 1) lt 0.05
 print replica_release_ua replica_final_ua bias_ok
-set settled = "$&bias_ok"
+if bias_ok eq 0
+  echo the tail current had not settled at release
+end
 
 * SYNCHRONISED RELEASE
 * The integrators' reset must still be high half a cycle before the rising edge of cycle 73 and low half a
@@ -84,7 +88,6 @@ meas tran reset_after find v(xdut.rst) at=$&after
 let release_ok = (reset_before gt vsupply / 2) and (reset_after lt vsupply / 2)
 print release_ok
 if release_ok eq 0
-  set settled = 0
   echo the synchronised reset did not fall at the rising edge of cycle 73
 end
 
@@ -101,8 +104,8 @@ print dout_delay_ns
 * BITSTREAM MEAN
 * DOUT is registered on the falling edge of CLK, so each bit is read at 0.9 of its cycle, well clear of both
 * edges. The first is the bit of the synchronised release's rising edge, registered half a cycle later.
-* The first integrator's output is printed too, 1 ns before each rising edge, where phase 2 ends. The model
-* bench runs this deck and compares it with the model over the same cycles.
+* The first integrator's output is printed too, 1 ns before each rising edge, where phase 2 ends, for the
+* comparison with the model over the same cycles.
 let out1 = v(xdut.out1p) - v(xdut.out1n)
 let sum = 0
 let index = 0
@@ -120,11 +123,7 @@ while index lt cycles
   let index = index + 1
 end
 let mean = sum / cycles
-if $settled
-  print mean
-else
-  echo the tail current had not settled at release
-end
+print mean
 shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end

@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts model.tcl]
 source [file join $root scripts overload_model.tcl]
+source [file join $root scripts convert_bench.tcl]
 set cases [file join $root tests cases]
 set work [makeDirectory model_work]
 
@@ -89,6 +90,95 @@ test model-rms-error-lengths {unequal records fail} -body {
 test model-rms-error-dead {a transistor integrator that never moved fails} -body {
     model::rms_error_pct {0 0 0} {0.2 0.2 0.2}
 } -returnCodes error -match glob -result {*never moved*}
+
+# CONVERT BENCH
+proc convert_log {args} {
+    set channel [open [file join $::cases convert_run.log]]
+    set text [read $channel]
+    close $channel
+    return [string map $args $text]
+}
+
+test convert-read-run {the log of a settled run gives its flags, mean and four integ1 values} -body {
+    set run [convert::read_run [convert_log] 4]
+    list [dict get $run bias_ok] [dict get $run release_ok] [dict get $run mean] [dict get $run integ1]
+} -result {1.0000000000e+00 1.0000000000e+00 5.0000000000e-01 {3.121010e-01 1.246540e-01 -6.264030e-02 2.495990e-01}}
+
+test convert-read-run-bias {a tail current that had not settled fails} -body {
+    convert::read_run [convert_log "bias_ok = 1.0000000000e+00" "bias_ok = 0.0000000000e+00"] 4
+} -returnCodes error -result {bias_ok = 0.0000000000e+00}
+
+test convert-read-run-release {a release at the wrong edge fails} -body {
+    convert::read_run [convert_log "release_ok = 1.0000000000e+00" "release_ok = 0.0000000000e+00"] 4
+} -returnCodes error -result {release_ok = 0.0000000000e+00}
+
+test convert-read-run-no-mean {a log without the mean fails} -body {
+    convert::read_run [convert_log "mean = " "average = "] 4
+} -returnCodes error -match glob -result {*prints no mean*}
+
+test convert-read-run-short {a log with three integ1 lines for four cycles fails} -body {
+    convert::read_run [convert_log "integ1 3 2.495990e-01" ""] 4
+} -returnCodes error -match glob -result {*3 integ1 lines, not 4*}
+
+test convert-read-model {the record gives bits of +1 and -1 and the first integrator} -body {
+    convert::read_model [file join $cases convert_model.record] 4
+} -result {{1 -1 1 1} {3.000000000e-01 1.300000000e-01 -7.000000000e-02 2.500000000e-01}}
+
+test convert-read-model-short {a record of four cycles where five are due fails} -body {
+    convert::read_model [file join $cases convert_model.record] 5
+} -returnCodes error -match glob -result {*4 cycles, not 5*}
+
+test convert-read-model-garbled {a garbled value in the record fails} -body {
+    convert::read_model [file join $cases convert_garbled.record] 4
+} -returnCodes error -match glob -result {*not a number*}
+
+test convert-read-model-missing {a missing record fails} -body {
+    convert::read_model [file join $cases no_such.record] 4
+} -returnCodes error -match glob -result {*no record file*}
+
+test convert-bit-mean {three ones and a minus one give 0.5, and the reverse -0.5} -body {
+    list [convert::bit_mean {1 1 1 -1}] [convert::bit_mean {-1 -1 -1 1}]
+} -result {0.5 -0.5}
+
+test convert-bit-mean-empty {no bits fail} -body {
+    convert::bit_mean {}
+} -returnCodes error -match glob -result {*no bits*}
+
+# Differences of 10 and 30 mV, twice each, are 22.36 mV rms in either order. A model that is the
+# transistors' negative has the same rms, so its rms error is 0%, but differs by twice that rms.
+test convert-difference-rms {differences of 10 and 30 mV read 22.36 mV rms either way} -body {
+    set transistors {0.2 -0.2 0.2 -0.2}
+    set model {0.21 -0.19 0.23 -0.17}
+    list [format %.5f [convert::difference_rms $transistors $model]] \
+        [format %.5f [convert::difference_rms $model $transistors]]
+} -result {0.02236 0.02236}
+
+test convert-difference-rms-negated {a negated model has no rms error but a difference of 400 mV} -body {
+    set transistors {0.2 -0.2 0.2 -0.2}
+    set model {-0.2 0.2 -0.2 0.2}
+    list [format %.3f [model::rms_error_pct $transistors $model]] \
+        [format %.3f [convert::difference_rms $transistors $model]]
+} -result {0.000 0.400}
+
+test convert-difference-rms-lengths {unequal records fail} -body {
+    convert::difference_rms {0.2 0.2 0.2} {0.2 0.2}
+} -returnCodes error -match glob -result {*3 transistor cycles against 2 model cycles*}
+
+test convert-difference-rms-empty {empty records fail} -body {
+    convert::difference_rms {} {}
+} -returnCodes error -match glob -result {*0 transistor cycles against 0 model cycles*}
+
+test convert-difference-rms-garbled {a value that is no number fails} -body {
+    convert::difference_rms {0.2 0.2x} {0.2 0.2}
+} -returnCodes error -match glob -result {*no pair of numbers*}
+
+test convert-step {a failed step names itself and keeps the cause} -body {
+    convert::step "the model run" {error "model: the run agreement failed"}
+} -returnCodes error -result {convert: the model run failed: model: the run agreement failed}
+
+test convert-step-result {a step that works returns its result} -body {
+    convert::step "the trim search" {expr {6 * 7}}
+} -result 42
 
 # LONGEST RUN OF EQUAL BITS
 test model-longest-run {runs of 3 ones then 4 ones, or 4 zeros then 3 ones, are 4 long either way} -body {
