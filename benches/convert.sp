@@ -53,8 +53,13 @@ xrinput rdrain xdut.vcmi rtail rtail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=80 nf=1
 vrdrain rdrainsrc 0 pwl(0 0 {tramp} 0.3)
 rrdrain rdrainsrc rdrain 100
 
-* KLU runs these transients about a fifth faster, with the same results.
+* KLU runs these transients about a fifth faster, with the same results. Bypass skips a device whose
+* terminals moved less than the tolerances since its last evaluation, which cut this run's CPU by a third,
+* mostly in the idle gates of the control logic. It moved the first integrator's samples by under 0.5 mV,
+* but a decision right at the comparator's threshold can then go the other way (at tt the mean moved by one
+* bit of 256).
 .option klu
+.option bypass=1
 
 .control
 let tcycle = 195.3125n
