@@ -73,12 +73,12 @@ proc convert::bench {folder} {
     variable seed
 
     lassign [convert::step "the trim search" {trim::search $folder}] code
-    set text [convert::step "the transistor run" {
-        model::deck $folder convert [dict merge [trim::bits $code] [list dc_input $dc_input]]
+    set run [convert::step "the transistor run" {
+        set text [model::deck $folder convert [dict merge [trim::bits $code] [list dc_input $dc_input]]]
+        convert::read_run $text $cycles
     }]
-    set run [convert::step "reading the transistor run" {convert::read_run $text $cycles}]
 
-    set parameters [convert::step "a block simulation of the model" {model::parameters $folder $code 0}]
+    set parameters [convert::step "the model's block benches" {model::parameters $folder $code 0}]
     set binary [convert::step "the model's Verilator build" {model::build $folder}]
     set input [expr {$dc_input * [dict get $parameters vref]}]
     set record [convert::step "the model run" {

@@ -176,6 +176,15 @@ test convert-step {a failed step names itself and keeps the cause} -body {
     convert::step "the model run" {error "model: the run agreement failed"}
 } -returnCodes error -result {convert: the model run failed: model: the run agreement failed}
 
+test convert-bench-outside-signoff {the bench run without signoff's netlists fails at its first step} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    array unset ::env SIGNOFF_*
+} -body {
+    convert::bench $work
+} -cleanup {
+    array set ::env $saved
+} -returnCodes error -match glob -result {convert: the trim search failed: spice: SIGNOFF_HEADER names no readable file*}
+
 test convert-step-result {a step that works returns its result} -body {
     convert::step "the trim search" {expr {6 * 7}}
 } -result 42
