@@ -104,8 +104,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     puts "code = [dict get $run code]"
     puts [format "replica_release_ua = %.3f" [dict get $run replica_release_ua]]
     puts [format "replica_final_ua = %.3f" [dict get $run replica_final_ua]]
-    puts "bias_ok = [dict get $run bias_ok]"
-    puts "release_ok = [dict get $run release_ok]"
+    puts [format "bias_ok = %d" [expr {round([dict get $run bias_ok])}]]
+    puts [format "release_ok = %d" [expr {round([dict get $run release_ok])}]]
     puts [format "dout_delay_ns = %.3f" [dict get $run dout_delay_ns]]
     puts [format "mean = %.4f" [dict get $run mean]]
     puts [format "model_mean = %.4f" [dict get $run model_mean]]
