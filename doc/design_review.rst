@@ -225,7 +225,10 @@ Review of the plan for the margin and the leaf layouts
      - the ``sndr`` row with the sampled noise
    * - E3: the merged ``convert`` would still be the longest job, about 20 minutes a corner here
      - serious
-     - CONVERT_FIX
+     - the agreement is part of ``convert``, so the 340-cycle transistor run is made once a corner. That run
+       uses device bypass, which skips a device whose terminals moved less than the tolerances since its last
+       evaluation and cut its CPU by a third, mostly in the idle gates of the control logic. ``.ci/run`` runs
+       the configurations side by side
      - the CPU table of the README, from a clean-clone run
    * - E5: the leaf layouts could start on sizes still moving, and values typed into integ1's own bench could
        go stale when the bias changes
