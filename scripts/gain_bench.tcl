@@ -4,17 +4,9 @@ source [file join $here swing_gain.tcl]
 
 namespace eval gain {}
 
-# Runs the gain walk of benches/ota1_gain.sp at a trim code and returns its log. The deck's title line
-# is left out, because spice::run writes its own.
+# Runs the gain walk of benches/ota1_gain.sp at a trim code and returns its log.
 proc gain::run {folder code} {
-    set channel [open [file join $spice::root benches ota1_gain.sp]]
-    set lines [split [read $channel] "\n"]
-    close $channel
-    set body [file join $folder ota1_gain.body]
-    set channel [open $body w]
-    puts $channel [join [lrange $lines 1 end] "\n"]
-    close $channel
-    return [spice::run $folder ota1_gain $body [trim::bits $code]]
+    return [spice::run $folder ota1_gain [spice::body $folder ota1_gain] [trim::bits $code]]
 }
 
 # The levels of the walk at a trim code, as swing::read_levels gives them.
@@ -31,23 +23,8 @@ proc gain::bench {folder} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {
-        lassign [gain::bench $env(SIGNOFF_DIR)] code text lowest at middle
-        set others {}
-        foreach name {span out_cm tail_ua} {
-            lappend others $name [spice::value $text $name]
-        }
-    } message]} {
+    if {[catch {swing::report {*}[gain::bench $env(SIGNOFF_DIR)]} message]} {
         puts stderr $message
         exit 1
     }
-
-    puts "code = $code"
-    puts [format "gain_at_v = %.3f" $at]
-    puts [format "gain_mid_db = %.3f" [expr {20 * log10($middle)}]]
-    puts [format "gain_db = %.3f" [expr {20 * log10($lowest)}]]
-    dict for {name value} $others {
-        puts "$name = $value"
-    }
-    puts [format "cpu_s = %.2f" $spice::cpu_seconds]
 }

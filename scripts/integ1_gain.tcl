@@ -17,23 +17,8 @@ proc bias_table::gain {folder corner} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {
-        lassign [bias_table::gain $env(SIGNOFF_DIR) $env(SIGNOFF_CORNER)] code text lowest at middle
-        set others {}
-        foreach name {span out_cm tail_ua} {
-            lappend others $name [spice::value $text $name]
-        }
-    } message]} {
+    if {[catch {swing::report {*}[bias_table::gain $env(SIGNOFF_DIR) $env(SIGNOFF_CORNER)]} message]} {
         puts stderr $message
         exit 1
     }
-
-    puts "code = $code"
-    puts [format "gain_at_v = %.3f" $at]
-    puts [format "gain_mid_db = %.3f" [expr {20 * log10($middle)}]]
-    puts [format "gain_db = %.3f" [expr {20 * log10($lowest)}]]
-    dict for {name value} $others {
-        puts "$name = $value"
-    }
-    puts [format "cpu_s = %.2f" $spice::cpu_seconds]
 }

@@ -70,14 +70,7 @@ proc model::capacitors {path subckt} {
 # BLOCK SIMULATIONS
 # Runs a plain deck of benches/ as a body, without its title line.
 proc model::deck {folder name values} {
-    set channel [open [file join $spice::root benches $name.sp]]
-    set lines [split [read $channel] "\n"]
-    close $channel
-    set body [file join $folder $name.body]
-    set channel [open $body w]
-    puts $channel [join [lrange $lines 1 end] "\n"]
-    close $channel
-    return [spice::run $folder $name $body $values]
+    return [spice::run $folder $name [spice::body $folder $name] $values]
 }
 
 # The settling step of the first integrator at a trim code, as integ1_settle runs it: {tau slew kick settle}.

@@ -123,14 +123,7 @@ proc noise::parts {entries prefix switches} {
 # each split as noise::parts does: in band the input-referred noise from 20 Hz to 20 kHz, and sampled the
 # differential voltage across Cs from 20 Hz to 10 GHz.
 proc noise::measure {folder code {deck ota1_noise}} {
-    set channel [open [file join $spice::root benches $deck.sp]]
-    set lines [split [read $channel] "\n"]
-    close $channel
-    set body [file join $folder $deck.network]
-    set channel [open $body w]
-    puts $channel [join [lrange $lines 1 end] "\n"]
-    close $channel
-
+    set body [spice::body $folder $deck network]
     set analyses {
         {inband v(outp,outn) vtp 20 20k}
         {sampled v(across) vtp 20 10g}

@@ -156,14 +156,13 @@ proc settle::residual {points tau} {
     return $sum
 }
 
-# The last time after the start at which the slope in the direction of the step, over a window, is at
-# least half the slew rate. A step that never slews ends its slewing at once.
-proc settle::slew_end {times values start expected {window 6e-9}} {
-    set half [expr {[settle::slew_rate $times $values $start $expected $window] / 2.0}]
+# The slopes in the direction of the step over a window that starts at each sample from the start on, as
+# {end slope} pairs in V/s, until the window runs past the trace.
+proc settle::slopes {times values start expected window} {
     set sign [expr {$expected < 0 ? -1.0 : 1.0}]
     set count [llength $times]
+    set slopes {}
     set last 0
-    set end $start
     for {set index 0} {$index < $count} {incr index} {
         set t0 [lindex $times $index]
         if {$t0 < $start} {
@@ -176,7 +175,19 @@ proc settle::slew_end {times values start expected {window 6e-9}} {
         if {$t1 < $t0 + $window} {
             break
         }
-        if {$sign * ([lindex $values $last] - [lindex $values $index]) / ($t1 - $t0) >= $half} {
+        lappend slopes [list $t1 [expr {$sign * ([lindex $values $last] - [lindex $values $index]) / ($t1 - $t0)}]]
+    }
+    return $slopes
+}
+
+# The last time after the start at which the slope in the direction of the step, over a window, is at
+# least half the slew rate. A step that never slews ends its slewing at once.
+proc settle::slew_end {times values start expected {window 6e-9}} {
+    set half [expr {[settle::slew_rate $times $values $start $expected $window] / 2.0}]
+    set end $start
+    foreach pair [settle::slopes $times $values $start $expected $window] {
+        lassign $pair t1 slope
+        if {$slope >= $half} {
             set end $t1
         }
     }
@@ -185,24 +196,9 @@ proc settle::slew_end {times values start expected {window 6e-9}} {
 
 # Steepest slope in the direction of the step, over a window, in V/s.
 proc settle::slew_rate {times values start expected {window 6e-9}} {
-    set sign [expr {$expected < 0 ? -1.0 : 1.0}]
-    set count [llength $times]
     set steepest 0.0
-    set last 0
-    for {set index 0} {$index < $count} {incr index} {
-        set t0 [lindex $times $index]
-        if {$t0 < $start} {
-            continue
-        }
-        while {$last < $count - 1 && [lindex $times $last] < $t0 + $window} {
-            incr last
-        }
-        set t1 [lindex $times $last]
-        if {$t1 < $t0 + $window} {
-            break
-        }
-        set slope [expr {$sign * ([lindex $values $last] - [lindex $values $index]) / ($t1 - $t0)}]
-        set steepest [expr {max($steepest, $slope)}]
+    foreach pair [settle::slopes $times $values $start $expected $window] {
+        set steepest [expr {max($steepest, [lindex $pair 1])}]
     }
     if {$steepest <= 0.0} {
         error "settle: the trace never moves the way of the step"

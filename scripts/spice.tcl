@@ -50,6 +50,20 @@ proc spice::run {folder name body_file values} {
     return $text
 }
 
+# A deck of benches/ written into the folder without its title line, as a body for spice::run. Returns
+# the body's path.
+proc spice::body {folder name {suffix body}} {
+    variable root
+    set channel [open [file join $root benches $name.sp]]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set body [file join $folder $name.$suffix]
+    set channel [open $body w]
+    puts $channel [join [lrange $lines 1 end] "\n"]
+    close $channel
+    return $body
+}
+
 # The values that a log prints as "name = number".
 proc spice::value {text name} {
     if {![regexp -line -- "^\\s*$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {

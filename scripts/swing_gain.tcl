@@ -107,3 +107,20 @@ if {[info script] eq $argv0} {
     puts [format "gain_mid_db = %.3f" [expr {20 * log10($middle)}]]
     puts [format "gain_db = %.3f" [expr {20 * log10($lowest)}]]
 }
+
+# Prints a gain walk's figures: the code, where the lowest swing gain lies, the gain at mid-swing and at
+# its lowest, and the walk's span, output common mode and tail current from the log.
+proc swing::report {code text lowest at middle} {
+    set others {}
+    foreach name {span out_cm tail_ua} {
+        lappend others $name [spice::value $text $name]
+    }
+    puts "code = $code"
+    puts [format "gain_at_v = %.3f" $at]
+    puts [format "gain_mid_db = %.3f" [expr {20 * log10($middle)}]]
+    puts [format "gain_db = %.3f" [expr {20 * log10($lowest)}]]
+    dict for {name value} $others {
+        puts "$name = $value"
+    }
+    puts [format "cpu_s = %.2f" $spice::cpu_seconds]
+}

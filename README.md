@@ -2,13 +2,13 @@
 
 sucdelta is a second-order switched-capacitor sigma-delta modulator for the audio ADC of a codec. It is a SKY130 hard macro on one 1.8 V supply, clocked at 5.12 MHz (oversampling ratio 128 for a 20 kHz band), with a full scale of 1.0 Vppd. The bench supplies the clock and the differential reference, and the one-bit stream leaves the macro as DOUT. Decimation is outside the macro.
 
-The loop is a Boser-Wooley pair of delaying integrators, each with a gain of one half set by an integrating capacitor of exactly twice the sampling capacitor, drawn from one 0.25 pF cap_mim_m3_1 unit. Both integrators sample on the bottom plates through low-threshold transmission gates on delayed phases, and each OTA has a switched-capacitor common-mode feedback whose refresh is split between VREFP and VREFN. A production bias trim of 4 bits sets the first OTA's tail current. A small block of control logic, taken through the kit's stock OpenROAD flow, synchronises the reset, registers DOUT and flags overload. The first integrator's core is drawn in Magic, and every bench that holds it simulates its extraction.
+The loop is a Boser-Wooley pair of delaying integrators, each with a gain of one half set by an integrating capacitor of exactly twice the sampling capacitor, drawn from one 0.25 pF cap_mim_m3_1 unit. The first integrator holds 1.5 pF and 3 pF a side, sized for its noise as phase 2 samples it, with one unit across its outputs to narrow the band that it samples. Both integrators sample on the bottom plates through low-threshold transmission gates on delayed phases, and each OTA has a switched-capacitor common-mode feedback whose refresh is split between VREFP and VREFN. A production bias trim of 4 bits sets the first OTA's tail current. A small block of control logic, taken through the kit's stock OpenROAD flow, synchronises the reset, registers DOUT and flags overload. The first integrator's core is drawn in Magic, and every bench that holds it simulates its extraction.
 
 Audio performance is predicted by a real-number SystemVerilog model of the loop, run in Verilator, whose parameters come from block simulations at the same corner: OTA1's gain over its swing, the settling step of the first integrator, OTA2's loop, the comparator, OTA1's in-band noise (.noise estimate) and the capacitors of the netlist. Its first-integrator output agrees with the transistors within 2.1% rms.
 
 ## Block diagram
 
-    VINP/VINN -> [integ1: Cs1 1 pF, Ci1 2 pF, OTA1] -> [integ2: Cs2 0.25 pF, Ci2 0.5 pF, OTA2] -> [cmp] -> D -> DOUT
+    VINP/VINN -> [integ1: Cs1 1.5 pF, Ci1 3 pF, OTA1] -> [integ2: Cs2 0.25 pF, Ci2 0.5 pF, OTA2] -> [cmp] -> D -> DOUT
                      ^ DAC: VREFP/VREFN by D                  ^ DAC by D                        |
                      +-----------------------------------------+---------------------------------+
     CLK -> [clkgen] -> P1 P1D P2 P2D, P2D.D, P2D.DB and complements, RST to both integrators, P1 to cmp
@@ -20,7 +20,7 @@ Audio performance is predicted by a real-number SystemVerilog model of the loop,
 | sucdelta (top) | SPICE | spice/sucdelta.spice |
 | integ1 core layout | Magic Tcl | layout/integ1.tcl, built into build/layout/ by `make layout` |
 | integ1, integ2 | SPICE | spice/integ1.spice, spice/integ2.spice |
-| ota_fc, ota_fc_q | xschem | xschem/ota_fc.sch, xschem/ota_fc_q.sch (OTA2 at a quarter of the widths) |
+| ota_fc, ota_fc_q | xschem | xschem/ota_fc.sch, xschem/ota_fc_q.sch (OTA2 at the first OTA's current densities, a quarter of its first widths) |
 | cmfb_sc | xschem | xschem/cmfb_sc.sch |
 | sw_tg, sw_n | xschem | xschem/sw_tg.sch, xschem/sw_n.sch |
 | cmp | xschem | xschem/cmp.sch |
@@ -133,14 +133,14 @@ The project needs the tools of this machine kind on PATH (ngspice, xschem, Magic
 
 On a fresh machine two commands do all the set-up:
 
-    make convert    # netlists the schematics, draws the integ1 core, routes the control logic and runs the whole modulator at the typical corner; prints the bitstream mean
+    make convert    # netlists the schematics, draws the integ1 core, routes the control logic, trims, and runs the whole modulator and the model at the typical corner; prints the bitstream mean and the model's agreement
     make test       # the tests of the project's own measurements (Tcl, tcltest)
 
-Other targets: `make trim` (the production trim procedure on the bias bench, `CORNER=ss_hot` for another corner), `make layout` (the integ1 core, GDS and .mag in build/layout), `make layout-plot` (redraws doc/plots/integ1_layout.png), `make ctrl` (the control logic through the stock flow, and its routed gates as build/ctrl/ctrl.spice), `make switches`, `make noise`, `make overload`, `make sweep`, `make mismatch` and `make crossings` (recorded runs outside CI), `make signoff` (the whole sign-off of sucdelta) and `make plots` (the datasheet's plots from the logs of `make signoff` and `make sweep`, or of another run given as `RUN=`). CI runs `.ci/run`, which installs what it uses, builds the netlists, the layout and the routed control logic, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
+Other targets: `make trim` (the production trim procedure on the bias bench, `CORNER=ss_hot` for another corner), `make layout` (the integ1 core, GDS and .mag in build/layout), `make layout-plot` (redraws doc/plots/integ1_layout.png), `make ctrl` (the control logic through the stock flow, and its routed gates as build/ctrl/ctrl.spice), `make summing` (the extracted wiring on each summing node of integ1 against 2.7% of Cs1 + Ci1), `make switches`, `make noise` (both integrators' sampled noise by device group at every corner), `make overload`, `make sweep`, `make mismatch` and `make crossings` (recorded runs outside CI), `make signoff` (the whole sign-off of sucdelta) and `make plots` (the datasheet's plots from the logs of `make signoff` and `make sweep`, or of another run given as `RUN=`). CI runs `.ci/run`, which installs what it uses, builds the netlists, the layout and the routed control logic, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
 
 ## Production trim
 
-`make trim` sweeps the code from 0 to 15 on the bias bench, one microsecond a code, and picks the code whose first-OTA tail current is closest to 40 uA. Of two codes equally close, the lower one is taken. The procedure (scripts/trim.tcl, scripts/trim_bench.tcl) rejects a missing or garbled sweep with an error and prints no code.
+`make trim` sweeps the code from 0 to 15 on the bias bench, one microsecond a code, and picks the code whose first-OTA tail current is closest to 60 uA. Of two codes equally close, the lower one is taken. The procedure (scripts/trim.tcl, scripts/trim_bench.tcl) rejects a missing or garbled sweep with an error and prints no code.
 
 ## Layout of the repository
 

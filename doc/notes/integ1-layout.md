@@ -9,3 +9,5 @@
 - **N-well gaps between units of one body.** P units of the same body placed 1 um apart leave n-wells 0.5 um apart, which both decks refuse (nwell.2a, and hvi.5 in Magic). The script paints n-well across the gap between such units.
 - **Latch-up distance in the source units.** Units of 6 fingers at L = 6 um hold p-diffusion more than 15 um from the guard ring's n-tap (LU.3 in Magic). Each source device is now drawn as two units of 3 fingers.
 - **Metal4 notch at the plate exits.** A via4 pad next to the bottom-plate via strip left a 0.22 um notch of metal4 (m4.2). The exit stubs are now as tall as the via4 pads.
+- **N-well bridges 5 nm short.** With OTA1's sources at 160.6 um (three fingers of 26.765 um in two units), the n-well that joins neighbouring P devices ended 5 nm inside each device's own n-well, because the device's half height is off the 5 nm grid. KLayout and Magic both reported nwell.2a notches, and Magic hvi.5 beside them. The bridge now reaches 10 nm past the device edge on both ends, which merges the wells.
+- **A unit outside the array.** The unit across the outputs has plates on OUTP and OUTN, which no column of the array takes. Every unit whose plates are not an array pair now sits in the P cascode row, whose drains already have OUTP and OUTN tracks.
