@@ -39,8 +39,11 @@ xdut vdd 0 clk rst_n vinp vinn vrefp vrefn trim0 trim1 trim2 trim3 dout ovl sucd
 cout dout 0 100f
 covl ovl 0 100f
 
-* KLU runs these transients about a fifth faster, with the same results.
+* KLU runs these transients about a fifth faster, with the same results. Bypass skips a device whose
+* terminals moved less than the tolerances since its last evaluation, mostly the idle gates of the
+* control logic.
 .option klu
+.option bypass=1
 
 .control
 save i(vdd) i(vrp) i(vrn)

@@ -73,12 +73,18 @@ proc convert::bench {folder} {
     variable seed
 
     lassign [convert::step "the trim search" {trim::search $folder}] code
-    set run [convert::step "the transistor run" {
-        set text [model::deck $folder convert [dict merge [trim::bits $code] [list dc_input $dc_input]]]
-        convert::read_run $text $cycles
-    }]
 
-    set parameters [convert::step "the model's block benches" {model::parameters $folder $code 0}]
+    # The transistor run proceeds beside the model's block benches, which need only the code.
+    set transistor_run [convert::step "the transistor run" {
+        model::start_deck $folder convert [dict merge [trim::bits $code] [list dc_input $dc_input]]
+    }]
+    if {[catch {convert::step "the model's block benches" {model::parameters $folder $code 0}} parameters options]} {
+        spice::abandon $transistor_run
+        return -options $options $parameters
+    }
+    set run [convert::step "the transistor run" {
+        convert::read_run [spice::finish $transistor_run] $cycles
+    }]
     set binary [convert::step "the model's Verilator build" {model::build $folder}]
     set input [expr {$dc_input * [dict get $parameters vref]}]
     set record [convert::step "the model run" {

@@ -6,7 +6,12 @@ namespace eval gain {}
 
 # Runs the gain walk of benches/ota1_gain.sp at a trim code and returns its log.
 proc gain::run {folder code} {
-    return [spice::run $folder ota1_gain [spice::body $folder ota1_gain] [trim::bits $code]]
+    return [spice::finish [gain::start $folder $code]]
+}
+
+# Starts that walk, as spice::start does.
+proc gain::start {folder code} {
+    return [spice::start $folder ota1_gain [spice::body $folder ota1_gain] [trim::bits $code]]
 }
 
 # The levels of the walk at a trim code, as swing::read_levels gives them.

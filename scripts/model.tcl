@@ -70,13 +70,12 @@ proc model::capacitors {path subckt} {
 # BLOCK SIMULATIONS
 # Runs a plain deck of benches/ as a body, without its title line.
 proc model::deck {folder name values} {
-    return [spice::run $folder $name [spice::body $folder $name] $values]
+    return [spice::finish [model::start_deck $folder $name $values]]
 }
 
-# The settling step of the first integrator at a trim code, as integ1_settle runs it: {tau slew kick settle}.
-proc model::step {folder code} {
+# The settling step of the first integrator as integ1_settle reads it: {tau slew kick settle}.
+proc model::step {times vout start held} {
     set expected $settle::expected
-    lassign [settle::run_step $folder $code] times vout start held
     return [list \
         [settle::time_constant $times $vout $start $expected $held] \
         [settle::slew_rate $times $vout $start $expected] \
@@ -84,13 +83,51 @@ proc model::step {folder code} {
         [settle::measure $times $vout $start $expected $held]]
 }
 
+# Starts a plain deck of benches/ as model::deck runs it.
+proc model::start_deck {folder name values} {
+    return [spice::start $folder $name [spice::body $folder $name] $values]
+}
+
 # Every parameter of the model at this corner, as a dict, with the first OTA's curve under curve1. With
-# noisy 0 the noise sources stay at zero and their bench is not run.
+# noisy 0 the noise sources stay at zero and their benches are not run.
 proc model::parameters {folder code {noisy 1}} {
     variable phase
 
+    # BLOCK SIMULATIONS
+    # They depend only on the code, so they run side by side, and each is read when it ends. If one
+    # fails, the others are ended.
+    set runs [dict create]
+    if {[catch {
+        dict set runs gain [gain::start $folder $code]
+        dict set runs step [settle::start_step $folder $code]
+        dict set runs ota2 [model::start_deck $folder ota2_loop [trim::bits $code]]
+        dict set runs cmp [model::start_deck $folder cmp {}]
+        if {$noisy} {
+            dict set runs noise1 [noise::start_measure $folder $code ota1_noise]
+            dict set runs noise2 [noise::start_measure $folder $code ota2_noise]
+        }
+        set levels [swing::read_levels [spice::finish [dict get $runs gain]]]
+        dict unset runs gain
+        lassign [settle::finish_step $folder [dict get $runs step]] times vout start held
+        dict unset runs step
+        set ota2 [spice::finish [dict get $runs ota2]]
+        dict unset runs ota2
+        set comparator [spice::finish [dict get $runs cmp]]
+        dict unset runs cmp
+        if {$noisy} {
+            set noise1 [noise::finish_measure [dict get $runs noise1]]
+            dict unset runs noise1
+            set noise2 [noise::finish_measure [dict get $runs noise2]]
+            dict unset runs noise2
+        }
+    } message options]} {
+        dict for {name run} $runs {
+            spice::abandon $run
+        }
+        return -options $options $message
+    }
+
     # OTA1 GAIN OVER THE SWING
-    set levels [gain::levels $folder $code]
     set curve {}
     foreach level [lsort -real -index 0 $levels] {
         lassign $level out x
@@ -101,27 +138,25 @@ proc model::parameters {folder code {noisy 1}} {
     dict set parameters curve1 $curve
 
     # FIRST INTEGRATOR STEP
-    lassign [model::step $folder $code] tau slew kick settle
+    lassign [model::step $times $vout $start $held] tau slew kick settle
     dict set parameters tau1 $tau
     dict set parameters slew1 $slew
     dict set parameters kick1 $kick
     dict set parameters settle_ns [expr {$settle * 1e9}]
 
     # OTA2 IN ITS INTEGRATING PHASE
-    # OTA2 is OTA1's schematic at a quarter of the currents and widths, driving a quarter of the capacitance,
-    # so its slew rate and kick are taken as OTA1's. Its time constant is that of its own loop's crossover.
-    set text [model::deck $folder ota2_loop [trim::bits $code]]
+    # OTA2 has OTA1's tail current per unit of load capacitance, so its slew rate and kick are taken as
+    # OTA1's. Its time constant is that of its own loop's crossover.
     lassign [waveform::read [file join $folder dloop.txt] {frequency loop_re loop_im}] frequencies real imaginary
     lassign [margin::measure $frequencies $real $imaginary] -> unity
-    dict set parameters gain_db2 [spice::value $text gain_min_db]
+    dict set parameters gain_db2 [spice::value $ota2 gain_min_db]
     dict set parameters tau2 [expr {1.0 / (2 * acos(-1) * $unity)}]
     dict set parameters slew2 $slew
     dict set parameters kick2 $kick
 
     # COMPARATOR
-    set text [model::deck $folder cmp {}]
-    set offset [expr {[spice::value $text offset_mv] * 1e-3}]
-    set hysteresis [expr {[spice::value $text hysteresis_mv] * 1e-3}]
+    set offset [expr {[spice::value $comparator offset_mv] * 1e-3}]
+    set hysteresis [expr {[spice::value $comparator hysteresis_mv] * 1e-3}]
     dict set parameters trip_up [expr {$offset + $hysteresis / 2}]
     dict set parameters trip_down [expr {$offset - $hysteresis / 2}]
 
@@ -132,7 +167,7 @@ proc model::parameters {folder code {noisy 1}} {
     dict set parameters gain1 [expr {$cs1 / $ci1}]
     dict set parameters gain2 [expr {$cs2 / $ci2}]
     if {$noisy} {
-        set parameters [model::noise $folder $code $parameters]
+        set parameters [model::noise $parameters $noise1 $noise2]
     }
 
     dict set parameters vref [expr {$::env(SIGNOFF_VREFP) - $::env(SIGNOFF_VREFN)}]
@@ -155,11 +190,11 @@ proc model::capacitance {folder} {
 
 # NOISE
 # Every part of each integrator's noise as held a sample, referred to its input, from the .noise estimates
-# of its integrating-phase network at the trim code.
-proc model::noise {folder code parameters} {
+# of its integrating-phase network ({inband sampled} as noise::measure gives them).
+proc model::noise {parameters noise1 noise2} {
     set kelvin [expr {$::env(SIGNOFF_TEMP) + 273.15}]
-    foreach {integrator deck cs} [list 1 ota1_noise cs1 2 ota2_noise cs2] {
-        lassign [noise::measure $folder $code $deck] inband sampled
+    foreach {integrator measured cs} [list 1 $noise1 cs1 2 $noise2 cs2] {
+        lassign $measured inband sampled
         set budget [noise::budget $inband $sampled [dict get $parameters $cs] $kelvin]
         dict set parameters budget$integrator $budget
         dict set parameters noise$integrator [dict get $budget sample]

@@ -19,6 +19,11 @@ namespace eval noise {
 # Each analysis is {section output source start stop}: a .noise of the output from start to stop in Hz,
 # whose integrated noise by device is printed between "section_begin" and "section_end".
 proc noise::run {folder name body_file values analyses} {
+    return [spice::finish [noise::start $folder $name $body_file $values $analyses]]
+}
+
+# Starts those analyses, as spice::start does.
+proc noise::start {folder name body_file values analyses} {
     set channel [open $body_file]
     set body [read $channel]
     close $channel
@@ -35,7 +40,7 @@ proc noise::run {folder name body_file values analyses} {
     set channel [open $deck w]
     puts $channel [join $lines "\n"]
     close $channel
-    return [spice::run $folder $name $deck $values]
+    return [spice::start $folder $name $deck $values]
 }
 
 # The "name = value" lines of one section of a log, as a dict.
@@ -123,12 +128,21 @@ proc noise::parts {entries prefix switches} {
 # each split as noise::parts does: in band the input-referred noise from 20 Hz to 20 kHz, and sampled the
 # differential voltage across Cs from 20 Hz to 10 GHz.
 proc noise::measure {folder code {deck ota1_noise}} {
+    return [noise::finish_measure [noise::start_measure $folder $code $deck]]
+}
+
+# The same in two halves, so that other runs can proceed beside it.
+proc noise::start_measure {folder code deck} {
     set body [spice::body $folder $deck network]
     set analyses {
         {inband v(outp,outn) vtp 20 20k}
         {sampled v(across) vtp 20 10g}
     }
-    set text [noise::run $folder $deck $body [trim::bits $code] $analyses]
+    return [noise::start $folder $deck $body [trim::bits $code] $analyses]
+}
+
+proc noise::finish_measure {run} {
+    set text [spice::finish $run]
     set inband [noise::parts [noise::section $text inband] inoise_total {}]
     set sampled [noise::parts [noise::section $text sampled] onoise_total {xtip xtin xrefp xrefn xoffp xoffn xinp xinn}]
     return [list $inband $sampled]

@@ -23,7 +23,16 @@ proc settle::read_step {path vdd} {
 
 # Runs the step at a trim code and returns it as read_step does.
 proc settle::run_step {folder code} {
-    spice::run $folder settle_step [file join $spice::root benches settle_step.sp] [trim::bits $code]
+    return [settle::finish_step $folder [settle::start_step $folder $code]]
+}
+
+# The same in two halves, so that other runs can proceed beside it.
+proc settle::start_step {folder code} {
+    return [spice::start $folder settle_step [file join $spice::root benches settle_step.sp] [trim::bits $code]]
+}
+
+proc settle::finish_step {folder run} {
+    spice::finish $run
     return [settle::read_step [file join $folder step.txt] $::env(SIGNOFF_VDD)]
 }
 

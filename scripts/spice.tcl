@@ -7,6 +7,12 @@ namespace eval spice {
 # The body may name the project's folder as $ROOT and set parameters from values, a dict. It must
 # print its CPU time (scripts/cpu_time.tcl), which is added to cpu_seconds.
 proc spice::run {folder name body_file values} {
+    return [spice::finish [spice::start $folder $name $body_file $values]]
+}
+
+# Starts ngspice on a deck as spice::run writes it and returns at once, with a handle for spice::finish.
+# Runs started together proceed side by side, one thread each.
+proc spice::start {folder name body_file values} {
     variable root
     foreach variable {SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists ::env($variable)] || ![file readable $::env($variable)]} {
@@ -28,13 +34,24 @@ proc spice::run {folder name body_file values} {
     puts $channel $body
     close $channel
 
-    set log [file join $folder $name.log]
     # ngspice writes its data files into the folder it runs in. Its output is line-buffered, because a
     # block-buffered log can split a line that a shell command of the deck prints into the middle of another.
+    set log [file join $folder $name.log]
     set here [pwd]
     cd $folder
-    set status [catch {exec stdbuf -oL -eL ngspice -b $deck >& $log} message]
+    set status [catch {open |[list sh -c {exec stdbuf -oL -eL ngspice -b "$0" > "$1" 2>&1} $deck $log] r} pipe]
     cd $here
+    if {$status} {
+        error "spice: ngspice did not start on $name: $pipe"
+    }
+    return [list $pipe $name $log]
+}
+
+# Waits for a run that spice::start began, checks its log and returns the log's text.
+proc spice::finish {run} {
+    lassign $run pipe name log
+    set status [catch {close $pipe} message options]
+    set code [expr {$status ? [dict get $options -errorcode] : {}}]
     set channel [open $log]
     set text [read $channel]
     close $channel
@@ -43,11 +60,20 @@ proc spice::run {folder name body_file values} {
             error "spice: $name failed ($line); see $log"
         }
     }
-    if {$status && [lindex $::errorCode 0] eq "CHILDSTATUS"} {
-        error "spice: ngspice exited with status [lindex $::errorCode 2] on $name; see $log"
+    if {$status && [lindex $code 0] eq "CHILDSTATUS"} {
+        error "spice: ngspice exited with status [lindex $code 2] on $name; see $log"
     }
     spice::count_cpu $text
     return $text
+}
+
+# Ends a started run that is no longer wanted, because another step failed.
+proc spice::abandon {run} {
+    set pipe [lindex $run 0]
+    foreach pid [pid $pipe] {
+        catch {exec kill $pid}
+    }
+    catch {close $pipe}
 }
 
 # A deck of benches/ written into the folder without its title line, as a body for spice::run. Returns

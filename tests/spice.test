@@ -22,6 +22,19 @@ test spice-parameter {a parameter given to the run reaches the deck} -setup {
     removeDirectory spice_run
 } -result 0.7500
 
+test spice-side-by-side {two runs started together each give their own answer, finished in either order} -setup {
+    set folder [makeDirectory spice_run]
+    file mkdir [file join $folder a] [file join $folder b]
+} -body {
+    set first [spice::start [file join $folder a] divider [file join $cases spice_divider.sp] {}]
+    set second [spice::start [file join $folder b] divider [file join $cases spice_divider.sp] {vdd 1.0}]
+    set low [spice::value [spice::finish $second] half]
+    set high [spice::value [spice::finish $first] half]
+    format "%.4f %.4f" $high $low
+} -cleanup {
+    removeDirectory spice_run
+} -result {1.3500 0.7500}
+
 test spice-error {a deck that ngspice cannot run fails} -setup {
     set folder [makeDirectory spice_run]
 } -body {

@@ -68,7 +68,7 @@ The unit across the outputs narrows the closed-loop band that phase 2 samples. A
 
 Raising the capacitors further was not tried. The plan's estimate for twice the first circuit's capacitors, with the tail scaled for settling, is about 440 uW at tt, within 10 uW of the 450 uW row.
 
-The design keeps attempt 3. The sampled noise at every corner is in the README, from `make noise`.
+The design keeps attempt 3. On the extracted core, in the clean-clone CI run of 3f55baa, `sndr` gives 80.7 dB at tt, 81.3 dB at ss_cold, 81.2 dB at ss_hot and 79.46 dB at ff_hot. ff_hot stays 0.04 dB short of the 79.5 dB aim, which is the best of the three attempts, and the 78 dB row is met at every corner. The drawn core's settling (75.1 ns at ss_hot against 80 ns) leaves no room for a second unit across the outputs. The sampled noise at every corner is in doc/design_review.rst, from `make noise`.
 
 The second integrator's noise (`ota2_noise`, the same method on OTA2's network with Cs2 of 0.25 pF) is 366 to 464 uV a sample. Its first-order shaping leaves pi^2 / (3 x 128^3) of its power in band, referred to the input through the first integrator's gain of one half, which gives 0.9 to 1.2 uV in band. That adds 0.02 dB, so Cs2 and Ci2 stay as they are. The model injects it anyway.
 
@@ -76,4 +76,4 @@ Chopping OTA1 would remove its flicker, 5.6 to 5.8 uV of the 13.7 to 15.9 uV in 
 
 ## Slew rate
 
-integ1_settle reads the steepest slope of its step over 6 ns. On the schematic at each corner's trimmed code it is 32.5 to 44.0 V/us differential, or 16.3 to 22.0 V/us a side, lowest at ss_cold, against the 20 V/us a side of the plan. We keep the measured slew rate and do not raise the tail current for it. The settling row is met with 24 ns to spare at the slowest corner (56.2 ns at ss_hot against 80 ns), and the model takes the slew rate that the step gives at each corner, so the SNDR rows already carry its effect.
+integ1_settle reads the steepest slope of its step over 6 ns. The model's step on the extracted core, at each corner's trimmed code, gives 21.8 to 27.4 V/us differential, or 10.9 to 13.7 V/us a side, lowest at ss_cold, against the 20 V/us a side of the plan (`sndr` in the clean-clone CI run of 3f55baa). The first circuit gave 14 to 16 V/us a side. The slew fell with the folding current at 0.55 of the tail and the unit across the outputs. We keep the measured slew rate and do not raise the tail current for it, because the model takes the slew rate that the step gives at each corner, so the SNDR rows carry its effect. The cost is settling margin: 75.1 ns at ss_hot on the extracted core against 80 ns, and 62.1 to 65.1 ns at the other corners.
