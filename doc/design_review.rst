@@ -105,7 +105,7 @@ Cases of the second reading
      - ``ota1_gain`` walks the output over the whole swing in 0.1 V steps with phase 2 stretched, and reports
        the lowest incremental gain inside +-0.85 V as the figure. The curve is printed for the model. The first
        OTA gave 47 dB at tt by this measure, so its devices were widened for the swing (``doc/notes/ota.md``)
-     - ``ota1_gain``; the model reads the printed curve as OTA1's input against its output (``sndr``, ``model``)
+     - ``ota1_gain``; the model reads the printed curve as OTA1's input against its output (``sndr``, ``convert``)
 
 Review of the plan for the layout, the model and the logic
 -----------------------------------------------------------
@@ -130,7 +130,7 @@ Review of the plan for the layout, the model and the logic
      - each bit read by a measure at 0.9 of its cycle, counted from the bit that the synchronised release's
        rising edge decides, and the release itself checked (``release_ok``). The model's agreement run reads the
        first integrator 1 ns before each rising edge
-     - ``convert`` and ``convert_tt`` with the routed control logic in the top, at every corner; ``model``
+     - ``convert`` and ``convert_tt`` with the routed control logic in the top, at every corner, which also runs the model
    * - D3: standard-cell logic in every long run can put CI over its time
      - serious
      - a 20-cycle top-level run was timed at ss_cold and ff_hot: 12 s with no logic, 23 s with the RTL through
@@ -348,7 +348,19 @@ Found while building
        could land inside another line, and the bench refused a run that had finished
      - minor
      - ngspice runs under ``stdbuf -oL`` in ``scripts/spice.tcl``
-     - ``sndr`` and ``model``, which run seven decks each
+     - ``sndr`` and ``convert``, which run nine and eight decks each
+   * - With OTA1 widened by 1.5, ``ota1_loop``'s transient left the output common mode at 1.33 V at tt and
+       0.51 V at ss_hot. VCMB carried 1.5 times the gate area from a 5 uA replica, and CMC 1.5 times the load
+       against the same refresh capacitors
+     - serious
+     - VCMB replica at 10 uA, two CMFB cells in integ1, and ``ota1_loop`` clocks 60 periods from zero, because
+       the bias alone takes about 4 us to start at ss_cold (``doc/notes/common-mode-start-up.md``)
+     - ``ota1_loop`` (``ocm_v`` 0.885 to 0.888 V at every corner)
+   * - In the redrawn core the n-well bridges between P devices ended 5 nm inside the devices' wells, which
+       both DRC decks reported as n-well notches
+     - minor
+     - the bridges reach 10 nm past the device edges (``doc/notes/integ1-layout.md``)
+     - integ1's DRC
 
 Recorded runs
 -------------
@@ -379,8 +391,8 @@ These runs are outside CI. Each was made with ``signoff sim`` on the schematics.
      - 275 ohm
      - -0.8 uV
 
-``make noise`` (.noise estimates at the code that each corner's trim picks, on the schematic, run
-``/tmp/runs/noise_a3`` of this revision). Each figure is the differential rms a sample across Cs1 in the
+``make noise`` (.noise estimates at the code that each corner's trim picks, on the schematic of this
+revision's circuit, with ``signoff sim --schematic``). Each figure is the differential rms a sample across Cs1 in the
 phase 2 network, 20 Hz to 10 GHz, except the last two columns, which are in band and referred to the input:
 
 .. list-table::

@@ -4,7 +4,7 @@ sucdelta is a second-order switched-capacitor sigma-delta modulator for the audi
 
 The loop is a Boser-Wooley pair of delaying integrators, each with a gain of one half set by an integrating capacitor of exactly twice the sampling capacitor, drawn from one 0.25 pF cap_mim_m3_1 unit. The first integrator holds 1.5 pF and 3 pF a side, sized for its noise as phase 2 samples it, with one unit across its outputs to narrow the band that it samples. Both integrators sample on the bottom plates through low-threshold transmission gates on delayed phases, and each OTA has a switched-capacitor common-mode feedback whose refresh is split between VREFP and VREFN. A production bias trim of 4 bits sets the first OTA's tail current. A small block of control logic, taken through the kit's stock OpenROAD flow, synchronises the reset, registers DOUT and flags overload. The first integrator's core is drawn in Magic, and every bench that holds it simulates its extraction.
 
-Audio performance is predicted by a real-number SystemVerilog model of the loop, run in Verilator, whose parameters come from block simulations at the same corner: OTA1's gain over its swing, the settling step of the first integrator, OTA2's loop, the comparator, OTA1's in-band noise (.noise estimate) and the capacitors of the netlist. Its first-integrator output agrees with the transistors within 2.1% rms.
+Audio performance is predicted by a real-number SystemVerilog model of the loop, run in Verilator, whose parameters come from block simulations at the same corner and trim code: OTA1's gain over its swing, the settling step of the first integrator, OTA2's loop, the comparator, each integrator's noise as it is sampled (.noise estimates) and the capacitors of the netlist. With its noise off, its first-integrator output agrees with the transistors within 2.1% rms.
 
 ## Block diagram
 
@@ -44,88 +44,97 @@ Audio performance is predicted by a real-number SystemVerilog model of the loop,
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone of commit 07b810a, with an empty HOME, which ran `signoff run` on signoff/sucdelta.toml and signoff/integ1.toml. The worst value over the corners is given, with the corner where it occurs. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, R and C high), ss_hot (1.7 V, 85 C, R and C high) and ff_hot (1.9 V, 85 C, R and C low).
+Every figure below comes from one `.ci/run` in a clean clone of commit e92b621, with an empty HOME, which ran `signoff run` on signoff/sucdelta.toml and signoff/integ1.toml. The worst value over the corners is given, with the corner where it occurs. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, R and C high), ss_hot (1.7 V, 85 C, R and C high) and ff_hot (1.9 V, 85 C, R and C low). Every bench that holds OTA1 runs its own trim search first and works at the code it picks (8 at tt, 11 at ss_cold, 12 at ss_hot, 5 at ff_hot).
 
-The source column says what was simulated. "Extracted" means that the bench held the extracted integ1 core, with the other blocks (bias, clkgen, integ2, cmp) as schematics and the control logic as its routed kit cells. signoff prints such rows as met on the schematic, because not every block in the bench is drawn. "Model" means the real-number model with parameters from that bench's own block simulations at the corner. Of these, OTA1's gain walk, the settling step and the capacitors come from the extracted core, and OTA2's loop, the comparator and OTA1's .noise estimate from the schematics.
+The source column says what was simulated. Only integ1 is drawn. "Extracted" means that the bench held the extracted integ1 core, with the other blocks (bias, clkgen, integ2, cmp) as schematics and the control logic as its routed kit cells. signoff prints such rows as met on the schematic, because not every block in the bench is drawn. "Model" means the real-number model with parameters from that bench's own block simulations at the corner. Of these, OTA1's gain walk, the settling step and the capacitors come from the extracted core, and OTA2's loop, the comparator and the noise networks from the schematics.
 
 | row | limit | worst | at | source |
 |---|---|---|---|---|
 | bitstream mean, DC input of 0.25 FS, 256 cycles (convert_tt) | 0.22 to 0.28 | 0.2500 | tt | extracted integ1 |
-| bitstream mean, every corner (convert) | 0.22 to 0.28 | 0.2422 | ss_cold | extracted integ1 |
-| OTA1 DC gain, lowest over +-0.85 V of output (ota1_gain) | 54 dB min | 57.3 dB | ff_hot | extracted integ1 |
-| integ1 settling to 0.1%, trimmed code (integ1_settle) | 80 ns max | 64.5 ns | ss_hot | extracted integ1 |
-| OTA1 differential phase margin (ota1_pm) | 60 deg min | 74.6 deg | ss_cold | schematic |
-| OTA1 common-mode phase margin (ota1_cm_pm) | 45 deg min | 91.8 deg | ss_hot | schematic |
-| OTA2 differential phase margin (ota2_pm) | 60 deg min | 80.7 deg | ss_cold | schematic |
-| OTA2 common-mode phase margin (ota2_cm_pm) | 45 deg min | 84.2 deg | ss_cold | schematic |
+| bitstream mean, every corner (convert) | 0.22 to 0.28 | 0.2500 | every corner | extracted integ1 |
+| OTA1 DC gain, lowest over +-0.85 V of output (ota1_gain) | 54 dB min | 59.3 dB | ff_hot | extracted integ1 |
+| integ1 settling to 0.1%, trimmed code (integ1_settle) | 80 ns max | 75.1 ns | ss_hot | extracted integ1 |
+| OTA1 differential phase margin (ota1_pm) | 60 deg min | 74.1 deg | ff_hot | schematic |
+| OTA1 common-mode phase margin (ota1_cm_pm) | 45 deg min | 89.4 deg | ss_hot | schematic |
+| OTA2 differential phase margin (ota2_pm) | 60 deg min | 80.6 deg | ff_hot | schematic |
+| OTA2 common-mode phase margin (ota2_cm_pm) | 45 deg min | 84.4 deg | ss_cold | schematic |
 | bias loop phase margin (bias_pm) | 45 deg min | 70.1 deg | ss_cold | schematic |
-| bias start-up, ramps of 1 us and 100 us (bias_startup) | 10 us max | 5.54 us | ss_cold ramp=100u | schematic |
+| bias start-up, ramps of 1 us and 100 us (bias_startup) | 10 us max | 5.58 us | ff_hot ramp=100u | schematic |
 | comparator hysteresis, 30 mismatch samples (cmp_hysteresis) | 10 mV max | 0.08 mV | ss_cold | schematic, mismatch |
 | comparator offset sigma, 30 mismatch samples (cmp_offset_sigma) | 10 mV max | 3.9 mV | ss_hot | schematic, mismatch |
-| trimmed tail current error (trim_tail) | 8% max | 1.93% | ff_hot | extracted integ1 |
-| SNDR, -6 dBFS at 1 kHz, 20 kHz band (sndr) | 78 dB min | 80.2 dB | ff_hot | model, noise from .noise estimates |
-| SNDR, stretch (sndr_stretch) | 82 dB min | 80.2 dB, missed | ff_hot | model |
-| first-integrator rms, model against transistors (model_agreement) | 5% max | 2.06% | ss_hot | model and extracted integ1 |
-| supply power after trim (power) | 450 uW max | 299.6 uW | tt | extracted integ1 |
-| supply power, stretch (power_stretch) | 300 uW max | 299.6 uW | tt | extracted integ1 |
+| trimmed tail current error (trim_tail) | 8% max | 0.18% | tt | extracted integ1 |
+| SNDR, -6 dBFS at 1 kHz, 20 kHz band (sndr) | 78 dB min | 79.46 dB | ff_hot | model, noise from .noise estimates |
+| SNDR, stretch (sndr_stretch) | 82 dB min | 79.46 dB, missed | ff_hot | model |
+| first-integrator rms, model with its noise off against transistors (model_agreement) | 5% max | 2.08% | ss_hot | model and extracted integ1 |
+| supply power after trim (power) | 450 uW max | 364.0 uW | tt | extracted integ1 |
+| supply power, stretch (power_stretch) | 300 uW max | 364.0 uW, missed | tt | extracted integ1 |
 | failed checks of the control-logic bench (ctrl_bench) | 0 | 0 of 6,240 | | RTL around the model |
 | outputs unknown after reset (ctrl_reset) | 0 | 0 | | RTL, Icarus |
 | setup slack, slow and fast corners, 5% derate (ctrl_setup) | 0 ns min | 75.4 ns | | routed gates |
 | hold slack, slow and fast corners, 5% derate (ctrl_hold) | 0 ns min | 0.18 ns | | routed gates |
 | router and DRC violations (ctrl_route) | 0 | 0 | | routed gates |
-| OTA1 DC gain on the drawn core alone (integ1: ota1_gain) | 54 dB min | 57.3 dB | ff_hot | extracted integ1 (open, see below) |
+| OTA1 DC gain on the drawn core alone (integ1: ota1_gain) | 54 dB min | 59.3 dB | ff_hot | extracted integ1 alone |
 
-The sucdelta configuration passes every row of its specification and ends `SIGNOFF PASS`. The SNDR is 80.2 to 80.8 dB over the corners, lowest at ff_hot where the capacitors are low, and the model's first-integrator rms lies within 0.7 to 2.1% of the transistors'. The 82 dB stretch row is not met: OTA1's flicker noise (7.2 uV of its 8.4 uV in band) and kT/C leave about 2 dB too little, and chopping OTA1 is the mode meant to reach it. The control logic adds about 3 uW at tt, so the 300 uW stretch row is met by 0.4 uW.
+Both configurations pass every row of their specification and end `SIGNOFF PASS`, and `signoff/pending` holds no row.
 
-The drawn integ1 core is 91,682 um2, and its extraction holds 3,444 fF of wiring capacitance (signoff's integ1.area_um2 and integ1.wiring_fF). It is clean in Magic's DRC and the kit's KLayout deck, and matches its schematic in netgen (91 devices, 26 ports). The integ1 configuration ends OPEN because its gain bench also holds bias, clkgen and the next stage's switch cells, which are not drawn. That row stands in `signoff/pending`, which `.ci/run` prints.
+### Noise
+
+The model injects each integrator's noise as it is held a sample, referred to the input: 2kT/Cs of phase 1, the variance across Cs that phase 2 leaves when its switch opens (a .noise of the differential voltage across the sampling capacitors from 20 Hz to 10 GHz, in the phase 2 network, without the OTA's flicker), and the OTA's in-band flicker raised to a sample. `sndr` prints each part in band:
+
+| corner | phase 1 (kT/C) | phase 2 | of it OTA1 | OTA1 flicker | second integrator | total | SNDR |
+|---|---|---|---|---|---|---|---|
+| tt | 6.6 uV | 10.7 uV | 9.9 uV | 5.6 uV | 1.0 uV | 13.8 uV | 80.7 dB |
+| ss_cold | 5.7 uV | 9.1 uV | 8.4 uV | 5.5 uV | 0.9 uV | 12.1 uV | 81.3 dB |
+| ss_hot | 6.8 uV | 10.8 uV | 10.0 uV | 5.6 uV | 1.1 uV | 14.0 uV | 81.2 dB |
+| ff_hot | 7.7 uV | 12.6 uV | 11.7 uV | 5.8 uV | 1.2 uV | 15.9 uV | 79.46 dB |
+
+The first release counted OTA1's white floor only in band and gave 80.2 dB at ff_hot; counted as sampled, the same circuit would have left the 78 dB row with no margin. We raised Cs1 and Ci1 to 1.5 and 3 pF with OTA1 widened by 1.5, cut its folding current to 0.55 of the tail and put one unit across its outputs. The aim was 79.5 dB at every corner, and ff_hot stays 0.04 dB short of it after three recorded attempts (doc/notes/ota.md). The 82 dB stretch row is missed by 2.5 dB. OTA1's thermal noise is the largest part, and chopping, which removes only the flicker (5.6 to 5.8 uV), would gain about 1 dB. The sampled noise by device group at every corner is recorded in doc/design_review.rst (`make noise`).
+
+The change costs power: 364.0 uW at tt against 299.6 uW for the first circuit, so the 300 uW stretch row is given up. The drawn integ1 core is 59,290 um2 with 3,444 fF of extracted wiring (signoff's integ1.area_um2 and integ1.wiring_fF), and each summing node carries 88.6 and 89.5 fF, 2.0% of Cs1 + Ci1 (`make summing`). It is clean in Magic's DRC and the kit's KLayout deck and matches its schematic in netgen.
+
+integ1's own row runs on a bench that holds integ1 alone (benches/integ1_gain.sp). Its bias currents and voltages, their source resistances and the phases' delays and edges are typed into benches/integ1_bias.txt from a schematic run of the bias cell and clkgen at each corner's trimmed code, and `tests/integ1_bias.test` reruns that bench and fails when a typed value is more than 2% off.
 
 Three planted faults are run by the sucdelta configuration and one by integ1's. Each is a patch that signoff applies to a copy of the project:
 
 | fault | slip | caught by |
 |---|---|---|
 | startup_gate_grounded | the bias start-up device's gate on VSS | bias_startup |
-| ota1_tail_finger_width | OTA1's tail devices drawn at one finger's width, 10 um in place of 40 um | sndr (69 dB at ss_hot) |
+| ota1_tail_finger_width | OTA1's tail devices drawn at one finger's width, 15 um in place of 60 um | sndr (55.4 dB at ss_hot) |
 | ctrl_ovl_at_31 | OVL raised at 31 equal bits | ctrl_bench |
 | ci_unit_wrong_branch (integ1) | a Ci1p unit wired to the other branch | LVS |
 
-### Control logic in the long runs
+### Convert and the model's agreement
 
-The control logic acts during every run of the whole modulator (convert, power, the model's agreement run and the overload runs). We timed a 20-cycle run of the top from the supply ramp first, one thread each:
+`convert` runs the trim search, starts the whole modulator on transistors from a supply ramp, runs the model's block benches beside it, and then the model with its noise off from the same released state. It prints the bitstream mean (0.2500 at every corner), the model's mean (0.2422 to 0.2500), the first integrator's rms error (0.54 to 2.08%) and the rms of the cycle-by-cycle difference (132 to 216 mV). The difference is large although the rms agrees, because a decision right at the comparator's threshold goes the other way after a few dozen cycles, and each such cycle is a 0.5 V step.
 
-| corner | no logic | RTL through d_cosim | routed gates as transistors |
-|---|---|---|---|
-| ss_cold | 12.1 s | 22.9 s | 24.5 s |
-| ff_hot | 11.9 s | 23.3 s | 32.4 s |
-
-The bridges of d_cosim cost nearly as much as the gates, so the long runs hold the 39 routed kit cells as transistors, and no RTL stands in the loop. convert took 324 to 348 s of CPU in this run (359 to 412 s in an earlier run of the same decks on a busier machine), close to the 6 minutes allowed for it, and CI stayed within its 30 minutes in that run. The kit's model of dlygate4sd3_1 stops ngspice at ss_cold, so the flow does not use that cell (`doc/notes/dlygate-ss-cold.md`).
+The control logic acts during every run of the whole modulator (convert, power and the overload runs), as its 39 routed kit cells held as transistors. An earlier 20-cycle timing showed that the RTL through d_cosim costs nearly as much as the gates. The gates are still about 70% of the transistor run's CPU. The transistor runs of convert and power use device bypass, which skips a device whose terminals moved less than the tolerances since its last evaluation. It cut convert's run by a third and moved power by 0.01%, but it moved one decision of convert at tt (the mean went from 0.2500 to 0.2422 on the schematic). The kit's model of dlygate4sd3_1 stops ngspice at ss_cold, so the flow does not use that cell (`doc/notes/dlygate-ss-cold.md`).
 
 ### CPU time
 
-Each bench prints its CPU time (`cpu_s`: ngspice's own for the analog benches, where sndr and model count only their ngspice runs and not Verilator or the spectrum; the children's for the logic benches). These are the ranges over the corners of the same run, on one thread each with up to eight runs side by side.
+Each bench prints its CPU time (`cpu_s`: ngspice's own for the analog benches, where convert and sndr count only their ngspice runs and not Verilator or the spectrum; the children's for the logic benches). These are the ranges over the corners of the same run, with up to eight benches side by side, and convert and sndr each running their block simulations side by side as well.
 
 | bench | runs | CPU time a run |
 |---|---|---|
-| bias_loop | 4 | 0.4 to 0.5 s |
-| bias_start | 8 | 1.1 to 3.1 s |
-| cmp | 120 | 1.3 to 2.1 s |
-| convert | 4 | 324 to 348 s |
-| ctrl_bench | 1 | 5.6 s |
-| ctrl_flow | 1 | 42 s |
+| bias_loop | 4 | 0.6 to 0.8 s |
+| bias_start | 8 | 1.6 to 3.5 s |
+| cmp | 120 | 1.9 to 2.4 s |
+| convert | 4 | 787 to 804 s |
+| ctrl_bench | 1 | 10.8 s |
+| ctrl_flow | 1 | 78 s |
 | ctrl_reset | 1 | under 0.1 s |
-| integ1_settle | 4 | 55.9 to 58.1 s |
-| model | 4 | 392 to 437 s |
-| ota1_gain | 4 | 36.2 to 37.5 s |
-| ota1_loop | 4 | 15.6 to 18.4 s |
-| ota2_loop | 4 | 18.0 to 23.7 s |
-| power | 1 | 184 s |
-| sndr | 4 | 107 to 114 s |
-| trim | 4 | 34.4 to 36.8 s |
+| integ1_settle | 4 | 114 to 120 s |
+| ota1_gain | 4 | 178 to 184 s |
+| ota1_loop | 4 | 101 to 110 s |
+| ota2_loop | 4 | 88 to 94 s |
+| power | 1 | 277 s |
+| sndr | 4 | 223 to 239 s |
+| trim | 4 | 64 to 70 s |
 
-The spec check of sucdelta took 774 s on 8 cores, its three planted faults 249 s, and the whole `.ci/run` 18 min 45 s.
+The spec check of sucdelta took 1114 s on 8 cores and its three planted faults 322 s. integ1's configuration (about 2 minutes) and `make test` (241 tests) ran beside it, and the whole `.ci/run` took 25 min 2 s, within the 30 minutes that it aims at.
 
-A later clean-clone `.ci/run` of 00c320f, on a slower machine, printed the same figures for every row and fault, but each bench took 2 to 3 times the CPU (convert 984 to 1065 s, model 1100 to 1177 s, sndr 242 to 265 s, ctrl_flow 96 s). Its spec check took 1964 s, its faults 567 s and the whole run 46 min, so on that machine CI runs over the 30 minutes that it aims at.
+convert took 787 to 804 s of CPU a corner, over the 12 minutes that it aims at. Its transistor run is 504 to 520 s of that, the trim search 74 to 82 s and the gain walk 101 to 105 s, and the control logic's gates are about 70% of the transistor run. Device bypass, the block benches run beside the transistor run, and a routing of the control logic with a smaller hold margin (which removed only 2 of its 7 hold buffers) were tried; the first two are kept. The block benches that hold OTA1 now take longer than before (ota1_gain 178 to 184 s), because each runs its own trim search and the drawn core is 1.5 times larger.
 
-Runs outside CI, recorded in doc/design_review.rst: `make overload` (the whole modulator at +0.9 FS and at -2 dBFS, 330 to 430 s a run, and the model's overload case), `make sweep` (the model's SNDR against level, about 2 minutes a corner), `make mismatch`, `make noise` and `make crossings`.
+Runs outside CI, recorded in doc/design_review.rst: `make noise` (both integrators' sampled noise at every corner), `make sweep` (the model's SNDR against level on the extracted core, about 4 minutes a corner: peak 83.5 dB at -1 dBFS at ss_hot, dynamic range 86.2 dB at ff_hot), and, of the first circuit and not repeated, `make overload`, `make mismatch` and `make crossings`.
 
 ## Set-up and use
 
