@@ -68,9 +68,13 @@ proc spice::finish {run} {
 }
 
 # Ends a started run that is no longer wanted, because another step failed.
+# A run that spice::finish has already closed is left alone.
 proc spice::abandon {run} {
     set pipe [lindex $run 0]
-    foreach pid [pid $pipe] {
+    if {[catch {pid $pipe} pids]} {
+        return
+    }
+    foreach pid $pids {
         catch {exec kill $pid}
     }
     catch {close $pipe}

@@ -35,6 +35,19 @@ test spice-side-by-side {two runs started together each give their own answer, f
     removeDirectory spice_run
 } -result {1.3500 0.7500}
 
+test spice-abandon {an abandoned run ends, and abandoning a finished one does nothing} -setup {
+    set folder [makeDirectory spice_run]
+} -body {
+    set run [spice::start $folder divider [file join $cases spice_divider.sp] {}]
+    spice::abandon $run
+    set finished [spice::start $folder divider [file join $cases spice_divider.sp] {}]
+    spice::finish $finished
+    spice::abandon $finished
+    lindex ok
+} -cleanup {
+    removeDirectory spice_run
+} -result ok
+
 test spice-error {a deck that ngspice cannot run fails} -setup {
     set folder [makeDirectory spice_run]
 } -body {
