@@ -130,7 +130,7 @@ Each bench prints its CPU time (`cpu_s`: ngspice's own for the analog benches, w
 | sndr | 4 | 223 to 239 s |
 | trim | 4 | 64 to 70 s |
 
-The spec check of sucdelta took 1114 s on 8 cores and its three planted faults 322 s. integ1's configuration (about 2 minutes) and `make test` (241 tests) ran beside it, and the whole `.ci/run` took 25 min 2 s, within the 30 minutes that it aims at.
+The spec check of sucdelta took 1114 s on 8 cores and its three planted faults 322 s. integ1's configuration (about 2 minutes) and `make test` (241 tests) ran beside it, and the whole `.ci/run` took 25 min 2 s, within the 30 minutes that it aims at. A later clean-clone run of 9a88014, whose only change is to the ending of unwanted runs after a failed step, printed the same figures for every row and fault and took 27 min 23 s, with convert at 833 to 874 s of CPU.
 
 convert took 787 to 804 s of CPU a corner, over the 12 minutes that it aims at. Its transistor run is 504 to 520 s of that, the trim search 74 to 82 s and the gain walk 101 to 105 s, and the control logic's gates are about 70% of the transistor run. Device bypass, the block benches run beside the transistor run, and a routing of the control logic with a smaller hold margin (which removed only 2 of its 7 hold buffers) were tried; the first two are kept. The block benches that hold OTA1 now take longer than before (ota1_gain 178 to 184 s), because each runs its own trim search and the drawn core is 1.5 times larger.
 
