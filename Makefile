@@ -30,7 +30,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 layout: build/layout/integ1.gds
 
 # The script reads its device sizes and unit counts from these netlists.
-build/layout/integ1.gds: layout/integ1.tcl spice/integ1.spice build/xschem/ota_fc.spice build/xschem/cmfb_sc.spice \
+build/layout/integ1.gds: layout/integ1.tcl layout/lib.tcl spice/integ1.spice build/xschem/ota_fc.spice build/xschem/cmfb_sc.spice \
 		build/xschem/sw_tg.spice build/xschem/sw_n.spice
 	@rm -f $@
 	$(MAGIC) $< < /dev/null
