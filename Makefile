@@ -11,7 +11,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all netlists test convert trim switches noise overload crossings mismatch signoff plots clean
+.PHONY: all netlists test convert trim trim-drift switches noise overload crossings mismatch signoff plots clean
 all: netlists
 
 # NETLISTS
@@ -54,8 +54,14 @@ test:
 convert: netlists layout ctrl
 	$(SIM) convert --corner $(CORNER) -j 1
 
-trim: netlists layout
+trim: netlists layout ctrl
 	$(SIM) trim --corner $(CORNER) -j 1
+
+# A part is trimmed once, at tt: the tail error at every corner with the code that tt picks
+CORNERS := tt,ss_cold,ss_hot,ff_hot
+trim-drift: netlists layout ctrl
+	$(SIM) trim --corner $(CORNERS) -j 4 --out build/signoff/trim_drift
+	tclsh scripts/trim_drift.tcl build/signoff/trim_drift $(CORNERS) 60
 
 switches: netlists
 	$(SIM) switches --corner ss_cold,ff_hot -j 2

@@ -32,7 +32,7 @@ vinn vinnsrc 0 {vcm-dc_input*(vrefp-vrefn)/2}
 rinp vinpsrc vinp 100
 rinn vinnsrc vinn 100
 
-xdut vdd 0 clk rst_n vinp vinn vrefp vrefn trim0 trim1 trim2 trim3 dout ovl sucdelta
+xdut vdd vdd 0 clk rst_n vinp vinn vrefp vrefn trim0 trim1 trim2 trim3 dout ovl sucdelta
 .include ../spice/sucdelta.spice
 .include ../spice/integ2.spice
 .include ../build/ctrl/ctrl.spice

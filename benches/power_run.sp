@@ -32,7 +32,7 @@ vinn vinnsrc 0 {vcm-0.125}
 rinp vinpsrc vinp 100
 rinn vinnsrc vinn 100
 
-xdut vdd 0 clk rst_n vinp vinn vrefp vrefn trim0 trim1 trim2 trim3 dout ovl sucdelta
+xdut vdd vdd 0 clk rst_n vinp vinn vrefp vrefn trim0 trim1 trim2 trim3 dout ovl sucdelta
 .include "$ROOT/spice/sucdelta.spice"
 .include "$ROOT/spice/integ2.spice"
 .include "$ROOT/build/ctrl/ctrl.spice"

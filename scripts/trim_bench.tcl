@@ -6,10 +6,11 @@ namespace eval trim {
     variable target_ua 60.0                ;# first-OTA tail current
 }
 
-# Sweeps the code on the bias bench, writes the sweep, and returns {code sweep}.
-proc trim::search {folder} {
+# Sweeps the code on a bench, writes the sweep, and returns {code sweep}. The block benches sweep the
+# clocked bias bench (trim_sweep); the production trim sweeps the whole top on its VDDT pin (trim_top).
+proc trim::search {folder {bench trim_sweep}} {
     variable target_ua
-    set text [spice::run $folder trim_sweep [file join $spice::root benches trim_sweep.sp] {}]
+    set text [spice::run $folder $bench [file join $spice::root benches $bench.sp] {}]
     set sweep_file [file join $folder sweep.txt]
     set channel [open $sweep_file w]
     puts $channel "# code tail_ua"
@@ -32,7 +33,8 @@ proc trim::bits {code} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [pwd]}]
-    if {[catch {trim::search $folder} result]} {
+    set bench [expr {[llength $argv] ? [lindex $argv 0] : "trim_sweep"}]
+    if {[catch {trim::search $folder $bench} result]} {
         puts stderr $result
         exit 1
     }
