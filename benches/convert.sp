@@ -35,23 +35,15 @@ vinn vinnsrc 0 {vcm-dc_input*(vrefp-vrefn)/2}
 rinp vinpsrc vinp 100
 rinn vinnsrc vinn 100
 
-xdut vdd vdd 0 clk rst_n vinp vinn vrefp vrefn trim0 trim1 trim2 trim3 dout ovl sucdelta
+xdut vdd vddt 0 clk rst_n vinp vinn vrefp vrefn trim0 trim1 trim2 trim3 dout ovl sucdelta
 .include $ROOT/spice/sucdelta.spice
 .include $ROOT/spice/integ2.spice
 .include $ROOT/build/ctrl/ctrl.spice
+* OTA1's tail is read on the VDDT pin, joined to VDD here as in use
+vddt vdd vddt 0
 cout dout 0 100f
 covl ovl 0 100f
 .csparam vsupply={vdd}
-
-* TAIL REPLICA
-* A copy of one of the four fingers of OTA1's tail, gated by IBP1, feeds an input device gated by VCMI, where
-* reset holds the input pair. It carries a quarter of the tail current and follows the tail while the bias,
-* VCMI or the supply settles. No device inside integ1 is read, because extraction renumbers them.
-* Its drain is held at 0.3 V, near the folding nodes, and it adds under 2% to the gate area on IBP1.
-xrtail rtail xdut.ibp1 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.0072 nrs=0.0072 sa=0 sb=0 sd=0 mult=1 m=1
-xrinput rdrain xdut.vcmi rtail rtail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0.0036 nrs=0.0036 sa=0 sb=0 sd=0 mult=1 m=1
-vrdrain rdrainsrc 0 pwl(0 0 {tramp} 0.3)
-rrdrain rdrainsrc rdrain 100
 
 * KLU runs these transients about a fifth faster, with the same results. Bypass skips a device whose
 * terminals moved less than the tolerances since its last evaluation, which cut this run's CPU by a third,
@@ -66,19 +58,19 @@ let tcycle = 195.3125n
 let tstart = 1n
 let first = 73
 let cycles = 256
-save v(dout) v(clk) v(xdut.out1p) v(xdut.out1n) v(xdut.rst) vrdrain#branch
+save v(dout) v(clk) v(xdut.out1p) v(xdut.out1n) v(xdut.rst) i(vddt)
 tran 5n 66.5u
 
 * TAIL CURRENT AT RELEASE AGAINST ITS FINAL VALUE
-* The replica's current is averaged over whole clock cycles, which cancel the supply's switching ripple.
+* The tail current is averaged over whole clock cycles, which cancel the supply's switching ripple.
 let release = tstart + first * tcycle
 let before = release - 2 * tcycle
-meas tran replica_release avg vrdrain#branch from=$&before to=$&release
-meas tran replica_final avg vrdrain#branch from=60u to=66u
-let replica_release_ua = abs(replica_release) * 1e6
-let replica_final_ua = abs(replica_final) * 1e6
-let bias_ok = abs(replica_release / replica_final - 1) lt 0.05
-print replica_release_ua replica_final_ua bias_ok
+meas tran tail_release avg i(vddt) from=$&before to=$&release
+meas tran tail_final avg i(vddt) from=60u to=66u
+let tail_release_ua = abs(tail_release) * 1e6
+let tail_final_ua = abs(tail_final) * 1e6
+let bias_ok = abs(tail_release / tail_final - 1) lt 0.05
+print tail_release_ua tail_final_ua bias_ok
 if bias_ok eq 0
   echo the tail current had not settled at release
 end

@@ -236,6 +236,21 @@ Review of the plan for the margin and the leaf layouts
      - integ1 is redrawn compact for its final sizes in this revision, with targets relative to its
        capacitors. A test compares the typed bias values with the bias cell at each corner's trimmed code
      - integ1's configuration; ``tests/integ1_bias.test``, which reruns the bias cell at every corner
+   * - E2: integ2's phase margin cannot be taken by breaking its loop once integ2 is extracted flat, because
+       the breaking sources sit in series with inner nets
+     - serious
+     - integ2's own row is measured in closed loop: phase 2 held, a small differential step through Cs2, and the
+       output fitted with a two-pole step response whose damping gives the margin of the equivalent two-pole
+       loop. sucdelta's ``ota2_pm`` stays on the leaf-cell network
+     - integ2's configuration at every corner; the fit's known-answer tests on synthetic two-pole responses
+   * - E4: drawing a block voids the faults planted in its schematic, and the refactored layout scripts move
+       the two integ1 faults
+     - serious
+     - the bias layout takes every net from the netlisted schematic, so ``startup_gate_grounded`` is rebuilt
+       with ``make netlists layout`` and reaches the extracted bias. ``ota1_tail_finger_width`` patches the
+       shared unit helper in ``layout/lib.tcl`` and ``ci_unit_wrong_branch`` the array of
+       ``layout/integ1.tcl``. A new layout fault, ``trim_unit_wrong_bit``, wires a DAC unit to the wrong bit
+     - the fault runs of sucdelta, integ1 and bias
 
 Found while building
 --------------------

@@ -48,7 +48,7 @@ proc convert::read_run {text count} {
         }
         dict set figures $name $value
     }
-    foreach name {mean replica_release_ua replica_final_ua dout_delay_ns} {
+    foreach name {mean tail_release_ua tail_final_ua dout_delay_ns} {
         dict set figures $name [spice::value $text $name]
     }
     dict set figures integ1 [model::read_integ1 $text $count]
@@ -108,8 +108,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 1
     }
     puts "code = [dict get $run code]"
-    puts [format "replica_release_ua = %.3f" [dict get $run replica_release_ua]]
-    puts [format "replica_final_ua = %.3f" [dict get $run replica_final_ua]]
+    puts [format "tail_release_ua = %.3f" [dict get $run tail_release_ua]]
+    puts [format "tail_final_ua = %.3f" [dict get $run tail_final_ua]]
     puts [format "bias_ok = %d" [expr {round([dict get $run bias_ok])}]]
     puts [format "release_ok = %d" [expr {round([dict get $run release_ok])}]]
     puts [format "dout_delay_ns = %.3f" [dict get $run dout_delay_ns]]

@@ -34,6 +34,7 @@ Audio performance is predicted by a real-number SystemVerilog model of the loop,
 | port | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.7 to 1.9 V |
+| VDDT | supply | OTA1's tail supply, joined to VDD in use; the tester reads the tail current here during trim |
 | CLK | in | 5.12 MHz clock, high half is phase 1 |
 | RST_N | in | low resets at once; the integrators leave reset just after the second rising edge of CLK with RST_N high |
 | VINP, VINN | in | differential input, common mode 0.85 V, full scale 1.0 Vppd |
@@ -149,7 +150,9 @@ Other targets: `make trim` (the production trim procedure on the bias bench, `CO
 
 ## Production trim
 
-`make trim` sweeps the code from 0 to 15 on the bias bench, one microsecond a code, and picks the code whose first-OTA tail current is closest to 60 uA. Of two codes equally close, the lower one is taken. The procedure (scripts/trim.tcl, scripts/trim_bench.tcl) rejects a missing or garbled sweep with an error and prints no code.
+`make trim` sweeps the code from 0 to 15 on the whole top, one microsecond a code, with CLK and RST_N held low, reads the first OTA's tail current on the VDDT pin, and picks the code whose current is closest to 60 uA. Of two codes equally close, the lower one is taken. The procedure (scripts/trim.tcl, scripts/trim_bench.tcl, benches/trim_top.sp) rejects a missing or garbled sweep with an error and prints no code. Every block bench that holds OTA1 runs its own trim search on the clocked bias bench (benches/trim_sweep.sp), which picks the same code at every corner.
+
+A part is trimmed once, at room temperature. `make trim-drift` trims at tt and prints the tail error at every corner with that code (scripts/trim_drift.tcl).
 
 ## Layout of the repository
 
