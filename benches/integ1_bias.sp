@@ -38,7 +38,9 @@ xint1 vdd vddt 0 vin vin vrefp vrefn outp outn p1 p1b p1d p1db p2 p2b p2dp p2dpb
 + ibp vbpc vbnc vcmi vcmb integ1
 
 * NEXT STAGES
-xibp2 ibp2 ibp2 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
+* OTA2's bias diode, as ota_fc_q draws it
+vibp2 ibp2d ibp2 0
+xibp2 ibp2d ibp2d vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
 xsp outp bp2 p1d p1db vdd 0 sw_tg
 xcp tp2 bp2 sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xtp tp2 vcmi p1 0 sw_n
@@ -60,7 +62,7 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 p
 
 .control
 save v(clk) v(vdd) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2dp) v(p2dpb) v(p2dn) v(p2dnb)
-+ v(vbpc) v(vbnc) v(vcmi) v(vcmb) i(vibp) i(vddt)
++ v(vbpc) v(vbnc) v(vcmi) v(vcmb) i(vibp) i(vibp2) i(vddt)
 let tcycle = 195.3125n
 tran 1n 8.4u
 
@@ -68,13 +70,15 @@ tran 1n 8.4u
 let from = 31 * tcycle + 1n
 let to = 35 * tcycle + 1n
 meas tran ibp avg i(vibp) from=$&from to=$&to
+meas tran ibp2 avg i(vibp2) from=$&from to=$&to
 meas tran tail avg i(vddt) from=$&from to=$&to
 let ibp_ua = ibp * 1e6
+let ibp2_ua = ibp2 * 1e6
 let tail_ua = tail * 1e6
 foreach name vbpc vbnc vcmi vcmb
   meas tran {$name}_v avg v($name) from=$&from to=$&to
 end
-print ibp_ua tail_ua vbpc_v vbnc_v vcmi_v vcmb_v
+print ibp_ua ibp2_ua tail_ua vbpc_v vbnc_v vcmi_v vcmb_v
 
 * SOURCE RESISTANCES
 let from = 39 * tcycle + 1n

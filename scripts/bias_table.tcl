@@ -7,7 +7,7 @@ namespace eval bias_table {
 # phase levels, and each phase's delay and 10% to 90% edge after the clock's fall (f) and rise (r).
 proc bias_table::names {} {
     variable phases
-    set names {code ibp_ua vbpc_v vbnc_v vcmi_v vcmb_v vbpc_kohm vbnc_kohm vcmi_kohm vcmb_kohm phase_high_v phase_low_v}
+    set names {code ibp_ua ibp2_ua vbpc_v vbnc_v vcmi_v vcmb_v vbpc_kohm vbnc_kohm vcmi_kohm vcmb_kohm phase_high_v phase_low_v}
     foreach phase $phases {
         foreach side {f r} {
             lappend names ${phase}_delay_${side}_ns ${phase}_edge_${side}_ns

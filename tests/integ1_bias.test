@@ -17,7 +17,7 @@ set one [bias_table::corner [bias_table::read [file join $cases bias_table_one.t
 # READING THE TABLE
 test bias-table-read {the case table gives tt at code 8 with 10.242 uA into IBP} -body {
     list [dict size $one] [dict get $one code] [dict get $one ibp_ua]
-} -result {52 8 10.242}
+} -result {53 8 10.242}
 
 test bias-table-garbled {a value that is no number fails} -body {
     bias_table::read [file join $cases bias_table_garbled.txt]
