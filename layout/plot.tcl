@@ -1,38 +1,41 @@
-# Generates doc/plots/integ1_layout.png from build/layout/integ1.mag, under Magic in batch.
+# Generates doc/plots/CELL_layout.png from build/layout/CELL.mag for each drawn cell, under Magic in batch.
 # Magic's own plot pnm draws only the n-well under -dnull, so the flattened cell is read
 # back here and drawn in ImageMagick's drawing language.
 set root [file dirname [file dirname [file normalize [info script]]]]
 set folder [file join $root build layout]
-set picture [file join $root doc plots integ1_layout.png]
 cd $folder
 
-# FLATTEN
-load integ1
-select top cell
-flatten integ1_flat
-load integ1_flat
-save integ1_flat
+proc plot {cell} {
+    global root folder
+    set picture [file join $root doc plots ${cell}_layout.png]
 
-# LAYERS
-# Drawn from the bottom up, each as a translucent fill.
-set styles {
-    nwell     {#c8b878 0.35}
-    diff      {#2e9a3e 0.55}
-    poly      {#c8302c 0.55}
-    locali    {#7a4aa8 0.35}
-    metal1    {#2f6fd0 0.35}
-    metal2    {#d08a20 0.35}
-    metal3    {#1fa3a3 0.30}
-    mimcap    {#b03ab0 0.30}
-    metal4    {#6e6e10 0.25}
-    metal5    {#8a4a20 0.30}
+    # FLATTEN
+    load $cell
+    select top cell
+    flatten ${cell}_flat
+    load ${cell}_flat
+    save ${cell}_flat
+
+    # LAYERS
+    # Drawn from the bottom up, each as a translucent fill.
+    set styles {
+        nwell     {#c8b878 0.35}
+        diff      {#2e9a3e 0.55}
+        poly      {#c8302c 0.55}
+        locali    {#7a4aa8 0.35}
+        metal1    {#2f6fd0 0.35}
+        metal2    {#d08a20 0.35}
+        metal3    {#1fa3a3 0.30}
+        mimcap    {#b03ab0 0.30}
+        metal4    {#6e6e10 0.25}
+        metal5    {#8a4a20 0.30}
 }
 array set kind {
     ndiff diff pdiff diff ndiffc diff pdiffc diff psubdiff diff nsubdiff diff
     psubdiffcont diff nsubdiffcont diff polycont poly mimcapcontact mimcap
 }
 
-set channel [open integ1_flat.mag]
+set channel [open ${cell}_flat.mag]
 set text [read $channel]
 close $channel
 
@@ -52,7 +55,7 @@ foreach line [split $text \n] {
     set bottom [expr {min($bottom, $y1)}]; set top [expr {max($top, $y2)}]
 }
 if {![info exists boxes(metal1)]} {
-    error "no metal1 in the flattened integ1"
+    error "no metal1 in the flattened $cell"
 }
 
 # DRAWING
@@ -74,11 +77,15 @@ dict for {layer style} $styles {
         lappend out "rectangle $px1,$py1 $px2,$py2"
     }
 }
-set drawing [file join $folder integ1_layout.mvg]
+set drawing [file join $folder ${cell}_layout.mvg]
 set channel [open $drawing w]
 puts $channel [join $out \n]
 close $channel
 
 file mkdir [file dirname $picture]
 exec magick mvg:$drawing -strip -depth 8 -colors 64 $picture
+}
+
+plot integ1
+plot integ2
 quit -noprompt

@@ -32,13 +32,4 @@ xrsp sump VCMI RSTI VSS sw_n
 xrsn sumn VCMI RSTI VSS sw_n
 xrso OUTP OUTN RSTI RSTIB VDD VSS sw_tg
 
-* WIRE LOAD ESTIMATE
-cwsp sump VSS 20f
-cwsn sumn VSS 20f
-cwtp topp VSS 15f
-cwtn topn VSS 15f
-cwbp botp VSS 15f
-cwbn botn VSS 15f
-cwop OUTP VSS 40f
-cwon OUTN VSS 40f
 .ends integ2
