@@ -100,43 +100,28 @@ proc spot {c r} {
     global arrayx arrayy pitchx pitchy
     list [expr {$arrayx + ($c + 1) * $pitchx}] [expr {$arrayy + ($r + 1) * $pitchy}]
 }
-set drops {}      ;# net x y, a metal5 drop from a group to its bus
+set drops {}      ;# net x y, a metal5 drop from a unit to its bus
 
 array set taken {Cip 0 Cin 0 Csp 0 Csn 0}
 set column 0
-foreach kinds $columns {
-    set row 0
-    set group -1
-    set previous ""
-    foreach kind $kinds {
-        lassign [spot $column $row] cx cy
-        set name [lindex [dict get $units $plates($kind)] $taken($kind)]
-        incr taken($kind)
-        if {$name eq ""} { set name x${kind}_$taken($kind) }
-        mimcap $name $w $l $cx $cy
-        lassign [topstrip $w $cx] t1 t2
-        lassign [bottomstrip $w $cx] b1 b2
-        if {$kind eq $previous} {
-            rect metal4 $t1 [expr {$cy - $pitchy + $l / 2.0 - 0.5}] $t2 [expr {$cy - $l / 2.0 + 0.5}]
-            rect metal3 [expr {$cx - 1.0}] [expr {$cy - $pitchy + $l / 2.0}] [expr {$cx + 1.0}] [expr {$cy - $l / 2.0}]
-        } else {
-            incr group
-            if {$group > 1} { error "integ2: column $column holds more than two groups" }
-            lassign $plates($kind) top bottom
-            set gy [expr {$cy - $pitchy / 2.0}]
-            set tx [expr {$cx + ($group ? -5.0 : -1.4)}]
-            set bx [expr {$cx + ($group ? 5.8 : 2.2)}]
-            rect metal4 $t1 [expr {$gy - 0.64}] $t2 [expr {$cy - $l / 2.0 + 0.5}]
-            rect metal4 $t1 [expr {$gy - 0.64}] [expr {$tx + 0.64}] [expr {$gy + 0.64}]
-            rect metal4 $b1 [expr {$gy - 0.64}] $b2 [expr {$cy - $l / 2.0}]
-            rect metal4 [expr {$bx - 0.64}] [expr {$gy - 0.64}] $b2 [expr {$gy + 0.64}]
-            via4 $tx $gy
-            via4 $bx $gy
-            lappend drops [list $top $tx $gy] [list $bottom $bx $gy]
-        }
-        set previous $kind
-        incr row
-    }
+foreach kind $columns {
+    lassign [spot $column 0] cx cy
+    set name [lindex [dict get $units $plates($kind)] $taken($kind)]
+    incr taken($kind)
+    mimcap $name $w $l $cx $cy
+    lassign [topstrip $w $cx] t1 t2
+    lassign [bottomstrip $w $cx] b1 b2
+    lassign $plates($kind) top bottom
+    set gy [expr {$cy - $pitchy / 2.0}]
+    set tx [expr {$cx - 1.4}]
+    set bx [expr {$cx + 2.2}]
+    rect metal4 $t1 [expr {$gy - 0.64}] $t2 [expr {$cy - $l / 2.0 + 0.5}]
+    rect metal4 $t1 [expr {$gy - 0.64}] [expr {$tx + 0.64}] [expr {$gy + 0.64}]
+    rect metal4 $b1 [expr {$gy - 0.64}] $b2 [expr {$cy - $l / 2.0}]
+    rect metal4 [expr {$bx - 0.64}] [expr {$gy - 0.64}] $b2 [expr {$gy + 0.64}]
+    via4 $tx $gy
+    via4 $bx $gy
+    lappend drops [list $top $tx $gy] [list $bottom $bx $gy]
     incr column
 }
 
