@@ -1,34 +1,34 @@
-# Generates doc/plots/CELL_layout.png from build/layout/CELL.mag for each drawn cell, under Magic in batch.
+# Generates doc/plots/CELL_layout.png from build/layout/CELL.mag, under Magic in batch.
+# The cell is the last argument after the script (integ1 when none is given).
 # Magic's own plot pnm draws only the n-well under -dnull, so the flattened cell is read
 # back here and drawn in ImageMagick's drawing language.
 set root [file dirname [file dirname [file normalize [info script]]]]
 set folder [file join $root build layout]
+set cell [lindex $argv end]
+if {[file extension $cell] eq ".tcl"} { set cell integ1 }
+set picture [file join $root doc plots ${cell}_layout.png]
 cd $folder
 
-proc plot {cell} {
-    global root folder
-    set picture [file join $root doc plots ${cell}_layout.png]
+# FLATTEN
+load $cell
+select top cell
+flatten ${cell}_flat
+load ${cell}_flat
+save ${cell}_flat
 
-    # FLATTEN
-    load $cell
-    select top cell
-    flatten ${cell}_flat
-    load ${cell}_flat
-    save ${cell}_flat
-
-    # LAYERS
-    # Drawn from the bottom up, each as a translucent fill.
-    set styles {
-        nwell     {#c8b878 0.35}
-        diff      {#2e9a3e 0.55}
-        poly      {#c8302c 0.55}
-        locali    {#7a4aa8 0.35}
-        metal1    {#2f6fd0 0.35}
-        metal2    {#d08a20 0.35}
-        metal3    {#1fa3a3 0.30}
-        mimcap    {#b03ab0 0.30}
-        metal4    {#6e6e10 0.25}
-        metal5    {#8a4a20 0.30}
+# LAYERS
+# Drawn from the bottom up, each as a translucent fill.
+set styles {
+    nwell     {#c8b878 0.35}
+    diff      {#2e9a3e 0.55}
+    poly      {#c8302c 0.55}
+    locali    {#7a4aa8 0.35}
+    metal1    {#2f6fd0 0.35}
+    metal2    {#d08a20 0.35}
+    metal3    {#1fa3a3 0.30}
+    mimcap    {#b03ab0 0.30}
+    metal4    {#6e6e10 0.25}
+    metal5    {#8a4a20 0.30}
 }
 array set kind {
     ndiff diff pdiff diff ndiffc diff pdiffc diff psubdiff diff nsubdiff diff
@@ -84,8 +84,4 @@ close $channel
 
 file mkdir [file dirname $picture]
 exec magick mvg:$drawing -strip -depth 8 -colors 64 $picture
-}
-
-plot integ1
-plot integ2
 quit -noprompt
