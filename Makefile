@@ -27,11 +27,16 @@ build/xschem/%.spice: xschem/%.sch
 # must be there again afterwards.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout layout-plot summing
-layout: build/layout/integ1.gds
+layout: build/layout/integ1.gds build/layout/cmp.gds
 
 # The script reads its device sizes and unit counts from these netlists.
 build/layout/integ1.gds: layout/integ1.tcl layout/lib.tcl spice/integ1.spice build/xschem/ota_fc.spice build/xschem/cmfb_sc.spice \
 		build/xschem/sw_tg.spice build/xschem/sw_n.spice
+	@rm -f $@
+	$(MAGIC) $< < /dev/null
+	@test -s $@
+
+build/layout/cmp.gds: layout/cmp.tcl layout/lib.tcl build/xschem/cmp.spice
 	@rm -f $@
 	$(MAGIC) $< < /dev/null
 	@test -s $@
@@ -41,10 +46,12 @@ summing: layout
 	signoff extract signoff/integ1.toml integ1
 	tclsh scripts/summing_cap.tcl build/extracted/integ1.spice 121
 
-layout-plot: build/layout/integ1.gds
-	@rm -f doc/plots/integ1_layout.png
-	$(MAGIC) layout/plot.tcl < /dev/null
+layout-plot: build/layout/integ1.gds build/layout/cmp.gds
+	@rm -f doc/plots/integ1_layout.png doc/plots/cmp_layout.png
+	$(MAGIC) layout/plot.tcl integ1 < /dev/null
 	@test -s doc/plots/integ1_layout.png
+	$(MAGIC) layout/plot.tcl cmp < /dev/null
+	@test -s doc/plots/cmp_layout.png
 
 # TESTS
 test:
