@@ -1,17 +1,20 @@
-# Generates doc/plots/integ1_layout.png from build/layout/integ1.mag, under Magic in batch.
+# Generates doc/plots/CELL_layout.png from build/layout/CELL.mag, under Magic in batch, for
+# the cell named after the script on Magic's command line (integ1 when none is).
 # Magic's own plot pnm draws only the n-well under -dnull, so the flattened cell is read
 # back here and drawn in ImageMagick's drawing language.
 set root [file dirname [file dirname [file normalize [info script]]]]
 set folder [file join $root build layout]
-set picture [file join $root doc plots integ1_layout.png]
+set cell [lindex $argv [expr {[lsearch -glob $argv *plot.tcl] + 1}]]
+if {$cell eq ""} { set cell integ1 }
+set picture [file join $root doc plots ${cell}_layout.png]
 cd $folder
 
 # FLATTEN
-load integ1
+load $cell
 select top cell
-flatten integ1_flat
-load integ1_flat
-save integ1_flat
+flatten ${cell}_flat
+load ${cell}_flat
+save ${cell}_flat
 
 # LAYERS
 # Drawn from the bottom up, each as a translucent fill.
@@ -32,7 +35,7 @@ array set kind {
     psubdiffcont diff nsubdiffcont diff polycont poly mimcapcontact mimcap
 }
 
-set channel [open integ1_flat.mag]
+set channel [open ${cell}_flat.mag]
 set text [read $channel]
 close $channel
 
@@ -52,7 +55,7 @@ foreach line [split $text \n] {
     set bottom [expr {min($bottom, $y1)}]; set top [expr {max($top, $y2)}]
 }
 if {![info exists boxes(metal1)]} {
-    error "no metal1 in the flattened integ1"
+    error "no metal1 in the flattened $cell"
 }
 
 # DRAWING
@@ -74,7 +77,7 @@ dict for {layer style} $styles {
         lappend out "rectangle $px1,$py1 $px2,$py2"
     }
 }
-set drawing [file join $folder integ1_layout.mvg]
+set drawing [file join $folder ${cell}_layout.mvg]
 set channel [open $drawing w]
 puts $channel [join $out \n]
 close $channel
