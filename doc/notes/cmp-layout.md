@@ -46,4 +46,4 @@ These are 30 fixed-seed mismatch samples at every corner, run by `signoff run si
 | ss_hot | -0.08 to 0 mV | 0 mV | 4.33 mV | 3.90 mV | -6.56 to 11.52 mV |
 | ff_hot | -0.56 to 0 mV | -0.08 to 0 mV | 4.07 mV | 3.86 mV | -6.08 to 10.72 mV |
 
-A sample takes 3.5 to 6.0 s of CPU on the extraction, against 2.4 to 4.1 s on the schematic, with two runs side by side.
+A sample takes 3.5 to 6.1 s of CPU on the extraction, against 2.4 to 4.1 s on the schematic, with two runs side by side.
