@@ -38,7 +38,7 @@ build/layout/integ2.gds: layout/integ2.tcl layout/lib.tcl spice/integ2.spice bui
 build/layout/cmp.gds: layout/cmp.tcl layout/lib.tcl build/xschem/cmp.spice
 build/layout/bias.gds: layout/bias.tcl layout/lib.tcl build/xschem/bias.spice
 
-build/layout/%.gds:
+build/layout/%.gds: layout/%.tcl
 	@rm -f $@
 	$(MAGIC) $< < /dev/null
 	@test -s $@
@@ -50,9 +50,9 @@ summing: layout
 
 layout-plot: layout
 	@for cell in $(DRAWN); do \
-		rm -f doc/plots/$$cell\_layout.png; \
+		rm -f doc/plots/$${cell}_layout.png; \
 		$(MAGIC) layout/plot.tcl $$cell < /dev/null || exit 1; \
-		test -s doc/plots/$$cell\_layout.png || exit 1; \
+		test -s doc/plots/$${cell}_layout.png || exit 1; \
 	done
 
 # TESTS
