@@ -37,7 +37,6 @@ rinn vinnsrc vinn 100
 
 xdut vdd vddt 0 clk rst_n vinp vinn vrefp vrefn trim0 trim1 trim2 trim3 dout ovl sucdelta
 .include $ROOT/spice/sucdelta.spice
-.include $ROOT/spice/integ2.spice
 .include $ROOT/build/ctrl/ctrl.spice
 * OTA1's tail is read on the VDDT pin, joined to VDD here as in use
 vddt vdd vddt 0

@@ -40,7 +40,6 @@ rinn vinnsrc vinn 100
 
 xdut vdd vdd 0 clk rst_n vinp vinn vrefp vrefn trim0 trim1 trim2 trim3 dout ovl sucdelta
 .include ../spice/sucdelta.spice
-.include ../spice/integ2.spice
 .include ../build/ctrl/ctrl.spice
 cout dout 0 100f
 covl ovl 0 100f

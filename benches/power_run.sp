@@ -34,7 +34,6 @@ rinn vinnsrc vinn 100
 
 xdut vdd vdd 0 clk rst_n vinp vinn vrefp vrefn trim0 trim1 trim2 trim3 dout ovl sucdelta
 .include "$ROOT/spice/sucdelta.spice"
-.include "$ROOT/spice/integ2.spice"
 .include "$ROOT/build/ctrl/ctrl.spice"
 cout dout 0 100f
 covl ovl 0 100f

@@ -21,13 +21,16 @@ rb1 b1 trim1 1k
 rb2 b2 trim2 1k
 rb3 b3 trim3 1k
 
-* CLOCK
-vclk clksrc 0 pulse(0 {vdd} 1n 0.2n 0.2n 97.45n 195.3125n)
+* CLOCK AND RESET HELD
+* As in the production trim on the top, CLK is held low and the integrator in reset, because the tail does
+* not depend on the CMFB's refresh. A clocked sweep read the same code and 59.892 uA at tt against 59.894 uA.
+vclk clksrc 0 0
 rclk clksrc clk 100
-vdalt dsrc 0 pulse(0 {vdd} 98n 0.5n 0.5n 195.3125n 390.625n)
+vd dsrc 0 0
 rd dsrc d 1k
 xdb d db vdd 0 dinv
-vrst rst 0 0
+vrst rstsrc 0 {vdd}
+rrst rstsrc rst 100
 vin vin 0 {vcm}
 
 * CIRCUIT

@@ -178,8 +178,8 @@ proc model::parameters {folder code {noisy 1}} {
 # Cs and Ci of both integrators in F, each the average of its two sides, from the netlist's units.
 proc model::capacitance {folder} {
     set sizes {}
-    foreach {name path} [list integ1 $::env(SIGNOFF_NETLIST) integ2 [file join $spice::root spice integ2.spice]] {
-        lassign [model::capacitors $path $name] sampling integrating width length
+    foreach name {integ1 integ2} {
+        lassign [model::capacitors $::env(SIGNOFF_NETLIST) $name] sampling integrating width length
         set text [spice::run $folder mim_$name [file join $spice::root benches mim_unit.sp] [list width $width length $length]]
         set unit [spice::value $text unit_f]
         lappend sizes [expr {$unit * ([dict get $sampling p] + [dict get $sampling n]) / 2.0}]

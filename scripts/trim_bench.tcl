@@ -7,7 +7,7 @@ namespace eval trim {
 }
 
 # Sweeps the code on a bench, writes the sweep, and returns {code sweep}. The block benches sweep the
-# clocked bias bench (trim_sweep); the production trim sweeps the whole top on its VDDT pin (trim_top).
+# bias bench (trim_sweep); the production trim sweeps the whole top on its VDDT pin (trim_top).
 proc trim::search {folder {bench trim_sweep}} {
     variable target_ua
     set text [spice::run $folder $bench [file join $spice::root benches $bench.sp] {}]

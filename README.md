@@ -2,7 +2,7 @@
 
 sucdelta is a second-order switched-capacitor sigma-delta modulator for the audio ADC of a codec. It is a SKY130 hard macro on one 1.8 V supply, clocked at 5.12 MHz (oversampling ratio 128 for a 20 kHz band), with a full scale of 1.0 Vppd. The bench supplies the clock and the differential reference, and the one-bit stream leaves the macro as DOUT. Decimation is outside the macro.
 
-The loop is a Boser-Wooley pair of delaying integrators, each with a gain of one half set by an integrating capacitor of exactly twice the sampling capacitor, drawn from one 0.25 pF cap_mim_m3_1 unit. The first integrator holds 1.5 pF and 3 pF a side, sized for its noise as phase 2 samples it, with one unit across its outputs to narrow the band that it samples. Both integrators sample on the bottom plates through low-threshold transmission gates on delayed phases, and each OTA has a switched-capacitor common-mode feedback whose refresh is split between VREFP and VREFN. A production bias trim of 4 bits sets the first OTA's tail current. A small block of control logic, taken through the kit's stock OpenROAD flow, synchronises the reset, registers DOUT and flags overload. The first integrator's core is drawn in Magic, and every bench that holds it simulates its extraction.
+The loop is a Boser-Wooley pair of delaying integrators, each with a gain of one half set by an integrating capacitor of exactly twice the sampling capacitor, drawn from one 0.25 pF cap_mim_m3_1 unit. The first integrator holds 1.5 pF and 3 pF a side, sized for its noise as phase 2 samples it, with one unit across its outputs to narrow the band that it samples. Both integrators sample on the bottom plates through low-threshold transmission gates on delayed phases, and each OTA has a switched-capacitor common-mode feedback whose refresh is split between VREFP and VREFN. A production bias trim of 4 bits sets the first OTA's tail current. A small block of control logic, taken through the kit's stock OpenROAD flow, synchronises the reset, registers DOUT and flags overload. The first and second integrators, the comparator and the bias generator are drawn in Magic, and every bench that holds one of them simulates its extraction.
 
 Audio performance is predicted by a real-number SystemVerilog model of the loop, run in Verilator, whose parameters come from block simulations at the same corner and trim code: OTA1's gain over its swing, the settling step of the first integrator, OTA2's loop, the comparator, each integrator's noise as it is sampled (.noise estimates) and the capacitors of the netlist. With its noise off, its first-integrator output agrees with the transistors within 2.1% rms.
 
@@ -18,7 +18,7 @@ Audio performance is predicted by a real-number SystemVerilog model of the loop,
 | block | view | file |
 |---|---|---|
 | sucdelta (top) | SPICE | spice/sucdelta.spice |
-| integ1 core layout | Magic Tcl | layout/integ1.tcl, built into build/layout/ by `make layout` |
+| layouts of integ1, integ2, cmp and bias | Magic Tcl | layout/integ1.tcl, layout/integ2.tcl, layout/cmp.tcl, layout/bias.tcl on the shared helpers of layout/lib.tcl, built into build/layout/ by `make layout` |
 | integ1, integ2 | SPICE | spice/integ1.spice, spice/integ2.spice |
 | ota_fc, ota_fc_q | xschem | xschem/ota_fc.sch, xschem/ota_fc_q.sch (OTA2 at the first OTA's current densities, a quarter of its first widths) |
 | cmfb_sc | xschem | xschem/cmfb_sc.sch |
@@ -143,14 +143,14 @@ The project needs the tools of this machine kind on PATH (ngspice, xschem, Magic
 
 On a fresh machine two commands do all the set-up:
 
-    make convert    # netlists the schematics, draws the integ1 core, routes the control logic, trims, and runs the whole modulator and the model at the typical corner; prints the bitstream mean and the model's agreement
+    make convert    # netlists the schematics, draws the blocks, routes the control logic, trims, and runs the whole modulator and the model at the typical corner; prints the bitstream mean and the model's agreement
     make test       # the tests of the project's own measurements (Tcl, tcltest)
 
-Other targets: `make trim` (the production trim procedure on the bias bench, `CORNER=ss_hot` for another corner), `make layout` (the integ1 core, GDS and .mag in build/layout), `make layout-plot` (redraws doc/plots/integ1_layout.png), `make ctrl` (the control logic through the stock flow, and its routed gates as build/ctrl/ctrl.spice), `make summing` (the extracted wiring on each summing node of integ1 against 2.7% of Cs1 + Ci1), `make switches`, `make noise` (both integrators' sampled noise by device group at every corner), `make overload`, `make sweep`, `make mismatch` and `make crossings` (recorded runs outside CI), `make signoff` (the whole sign-off of sucdelta) and `make plots` (the datasheet's plots from the logs of `make signoff` and `make sweep`, or of another run given as `RUN=`). CI runs `.ci/run`, which installs what it uses, builds the netlists, the layout and the routed control logic, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
+Other targets: `make trim` (the production trim procedure on the top's VDDT pin, `CORNER=ss_hot` for another corner), `make trim-drift` (trimmed once at tt, the tail error at every corner), `make layout` (integ1, integ2, cmp and bias, GDS and .mag in build/layout), `make layout-plot` (redraws doc/plots/CELL_layout.png for each drawn block), `make ctrl` (the control logic through the stock flow, and its routed gates as build/ctrl/ctrl.spice), `make summing` (the extracted wiring on each summing node of integ1 against 2.7% of Cs1 + Ci1), `make switches`, `make noise` (both integrators' sampled noise by device group at every corner), `make overload`, `make sweep`, `make mismatch` and `make crossings` (recorded runs outside CI), `make signoff` (the whole sign-off of sucdelta) and `make plots` (the datasheet's plots from the logs of `make signoff` and `make sweep`, or of another run given as `RUN=`). CI runs `.ci/run`, which installs what it uses, builds the netlists, the layout and the routed control logic, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
 
 ## Production trim
 
-`make trim` sweeps the code from 0 to 15 on the whole top, one microsecond a code, with CLK and RST_N held low, reads the first OTA's tail current on the VDDT pin, and picks the code whose current is closest to 60 uA. Of two codes equally close, the lower one is taken. The procedure (scripts/trim.tcl, scripts/trim_bench.tcl, benches/trim_top.sp) rejects a missing or garbled sweep with an error and prints no code. Every block bench that holds OTA1 runs its own trim search on the clocked bias bench (benches/trim_sweep.sp), which picks the same code at every corner.
+`make trim` sweeps the code from 0 to 15 on the whole top, one microsecond a code, with CLK and RST_N held low, reads the first OTA's tail current on the VDDT pin, and picks the code whose current is closest to 60 uA. Of two codes equally close, the lower one is taken. The procedure (scripts/trim.tcl, scripts/trim_bench.tcl, benches/trim_top.sp) rejects a missing or garbled sweep with an error and prints no code. Every block bench that holds OTA1 runs its own trim search on the bias bench (benches/trim_sweep.sp), held the same way, which picks the same code at every corner.
 
 A part is trimmed once, at room temperature. `make trim-drift` trims at tt and prints the tail error at every corner with that code (scripts/trim_drift.tcl).
 
@@ -160,7 +160,7 @@ A part is trimmed once, at room temperature. `make trim-drift` trims at tt and p
 - `spice/` the levels above the leaf cells
 - `rtl/` and `flow/` the control logic and its configuration of the stock flow
 - `model/` the real-number model of the loop, its noise sources and the top that runs it on an input file
-- `layout/` the Magic Tcl scripts that draw the integ1 core and its plot
+- `layout/` the Magic Tcl scripts that draw each block, their shared helpers and the layout plot
 - `benches/` ngspice decks, and deck bodies that the Tcl benches run
 - `scripts/` Tcl: measurements (settling, phase margin, trim, spectrum and SNDR), the command benches, the routed netlist's converter and the plots
 - `tests/` tcltest files, with their inputs in `tests/cases/` and planted faults in `tests/faults/`
