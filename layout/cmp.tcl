@@ -122,19 +122,7 @@ set level [dict create]
 foreach net [dict keys $inner] {
     set low [tcl::mathfunc::min {*}[dict get $inner $net]]
     set high [tcl::mathfunc::max {*}[dict get $inner $net]]
-    set index 0
-    foreach ranges $used {
-        set free 1
-        foreach range $ranges {
-            lassign $range a b
-            if {$low < $b + 0.8 && $high > $a - 0.8} { set free 0 }
-        }
-        if {$free} { break }
-        incr index
-    }
-    if {$index == [llength $used]} { lappend used {} }
-    lset used $index [concat [lindex $used $index] [list [list $low $high]]]
-    dict set level $net $index
+    dict set level $net [firstfit used $low $high 0.8]
 }
 dict for {net xs} $inner {
     set ty [expr {$rowy - 0.8 - $pitch * [dict get $level $net]}]

@@ -86,20 +86,7 @@ set pitchy 13.4
 set w $unitw
 set l $unitl
 
-# buses from the bottom up
-set buses {sump sumn topp topn VSS botp botn OUTP OUTN}
-set busy [dict create]
-set y [expr {$rowtop + 2.5}]
-foreach net $buses {
-    dict set busy $net $y
-    set y [expr {$y + 2.4}]
-}
-set arrayx [expr {$w / 2.0 + 0.2}]
-set arrayy [expr {$y + 1.0 + $l / 2.0}]
-proc spot {c r} {
-    global arrayx arrayy pitchx pitchy
-    list [expr {$arrayx + ($c + 1) * $pitchx}] [expr {$arrayy + ($r + 1) * $pitchy}]
-}
+buses {sump sumn topp topn VSS botp botn OUTP OUTN}
 set drops {}      ;# net x y, a metal5 drop from a unit to its bus
 
 array set taken {Cip 0 Cin 0 Csp 0 Csn 0}
@@ -125,42 +112,9 @@ foreach kind $columns {
     incr column
 }
 
-# dummy ring, each unit's plates joined on metal4 and the ring on metal3
-set ncolumns [llength $columns]
-set ring {}
-for {set c -1} {$c <= $ncolumns} {incr c} { lappend ring [list $c -1] }
-for {set r 0} {$r <= $depth} {incr r} { lappend ring [list $ncolumns $r] }
-for {set c [expr {$ncolumns - 1}]} {$c >= -1} {incr c -1} { lappend ring [list $c $depth] }
-for {set r [expr {$depth - 1}]} {$r >= 0} {incr r -1} { lappend ring [list -1 $r] }
-set index 0
-foreach place $ring {
-    lassign [spot {*}$place] cx cy
-    mimcap xdummy[incr index] $w $l $cx $cy
-    lassign [topstrip $w $cx] t1 t2
-    lassign [bottomstrip $w $cx] b1 b2
-    rect metal4 $t1 [expr {$cy - 0.5}] $b2 [expr {$cy + 0.5}]
-    lassign [spot {*}[lindex $ring [expr {$index % [llength $ring]}]]] nx ny
-    rect metal3 [expr {min($cx, $nx) - 2.0}] [expr {min($cy, $ny) - 2.0}] \
-        [expr {max($cx, $nx) + 2.0}] [expr {max($cy, $ny) + 2.0}]
-}
-lassign [spot -1 -1] cx cy
-set vy [dict get $busy VSS]
-rect metal3 [expr {$cx - 2.0}] [expr {$vy - 0.21}] [expr {$cx + 2.0}] $cy
-lappend tracks [list VSS $vy metal4 [expr {$cx + 0.5}]]
-via3 $cx $vy
-
-# drops to the buses
-set extent [dict create]
-foreach drop $drops {
-    lassign $drop net x y
-    set by [dict get $busy $net]
-    rect metal5 [expr {$x - 0.8}] $by [expr {$x + 0.8}] $y
-    via4 $x $by
-    farthest extent $net [expr {$x + 0.64}]
-}
-dict for {net x} $extent {
-    lappend tracks [list $net [dict get $busy $net] metal4 $x]
-}
+# the dummy ring, and the drops from the units to their buses
+dummyring [llength $columns] $depth
+busdrops $drops
 
 # LANES
 # The summing nodes and signals take the lanes nearest the rows, the DC nets the next,

@@ -198,6 +198,70 @@ proc bottomstrip {w x} {
     return [list [expr {$x + $w / 2.0 + 1.16}] [expr {$x + $w / 2.0 + 1.64}]]
 }
 
+# AN INTEGRATOR'S ARRAY
+# The units sit on a grid of spots above one metal4 bus a net, the buses from the bottom up
+# above the rows. Spots -1 and ncolumns, and rows -1 and depth, are the dummy ring's.
+# Sets busy (net -> bus y), arrayx and arrayy; the script sets pitchx and pitchy.
+proc buses {nets} {
+    global rowtop busy arrayx arrayy unitw unitl
+    set busy [dict create]
+    set y [expr {$rowtop + 2.5}]
+    foreach net $nets {
+        dict set busy $net $y
+        set y [expr {$y + 2.4}]
+    }
+    set arrayx [expr {$unitw / 2.0 + 0.2}]
+    set arrayy [expr {$y + 1.0 + $unitl / 2.0}]
+}
+proc spot {c r} {
+    global arrayx arrayy pitchx pitchy
+    list [expr {$arrayx + ($c + 1) * $pitchx}] [expr {$arrayy + ($r + 1) * $pitchy}]
+}
+
+# The dummy ring around ncolumns by depth units, each unit's plates joined on metal4 and
+# the ring on metal3, tied to the VSS bus at its south-west corner.
+proc dummyring {ncolumns depth} {
+    global unitw unitl busy tracks
+    set ring {}
+    for {set c -1} {$c <= $ncolumns} {incr c} { lappend ring [list $c -1] }
+    for {set r 0} {$r <= $depth} {incr r} { lappend ring [list $ncolumns $r] }
+    for {set c [expr {$ncolumns - 1}]} {$c >= -1} {incr c -1} { lappend ring [list $c $depth] }
+    for {set r [expr {$depth - 1}]} {$r >= 0} {incr r -1} { lappend ring [list -1 $r] }
+    set index 0
+    foreach place $ring {
+        lassign [spot {*}$place] cx cy
+        mimcap xdummy[incr index] $unitw $unitl $cx $cy
+        lassign [topstrip $unitw $cx] t1 t2
+        lassign [bottomstrip $unitw $cx] b1 b2
+        rect metal4 $t1 [expr {$cy - 0.5}] $b2 [expr {$cy + 0.5}]
+        lassign [spot {*}[lindex $ring [expr {$index % [llength $ring]}]]] nx ny
+        rect metal3 [expr {min($cx, $nx) - 2.0}] [expr {min($cy, $ny) - 2.0}] \
+            [expr {max($cx, $nx) + 2.0}] [expr {max($cy, $ny) + 2.0}]
+    }
+    lassign [spot -1 -1] cx cy
+    set vy [dict get $busy VSS]
+    rect metal3 [expr {$cx - 2.0}] [expr {$vy - 0.21}] [expr {$cx + 2.0}] $cy
+    lappend tracks [list VSS $vy metal4 [expr {$cx + 0.5}]]
+    via3 $cx $vy
+}
+
+# Each drop {net x y} runs on metal5 from a unit's plate contact down to its net's bus,
+# and each bus becomes a track as far east as its last drop.
+proc busdrops {drops} {
+    global busy tracks
+    set extent [dict create]
+    foreach drop $drops {
+        lassign $drop net x y
+        set by [dict get $busy $net]
+        rect metal5 [expr {$x - 0.8}] $by [expr {$x + 0.8}] $y
+        via4 $x $by
+        farthest extent $net [expr {$x + 0.64}]
+    }
+    dict for {net x} $extent {
+        lappend tracks [list $net [dict get $busy $net] metal4 $x]
+    }
+}
+
 # ROWS
 # Gates are contacted on top only, so that every source and drain stripe runs down on
 # metal1 to its own metal2 track under the row. Gate tracks are metal1 above the row.
@@ -367,6 +431,25 @@ proc row {units {sdfirst {}} {gatefirst {}}} {
     set rowtop [expr {$top + 0.9 + 0.8 * [llength $gatenets]}]
 }
 
+# The first of the used levels (a list of {low high} spans each) where the span from low
+# to high keeps gap clear of every other span; a new level where none does.
+proc firstfit {usedname low high gap} {
+    upvar 1 $usedname used
+    set index 0
+    foreach ranges $used {
+        set free 1
+        foreach range $ranges {
+            lassign $range a b
+            if {$low < $b + $gap && $high > $a - $gap} { set free 0 }
+        }
+        if {$free} { break }
+        incr index
+    }
+    if {$index == [llength $used]} { lappend used {} }
+    lset used $index [concat [lindex $used $index] [list [list $low $high]]]
+    return $index
+}
+
 # LANES
 # One metal3 lane a net, west of the rows; nets whose spans do not overlap share a lane.
 # Each pool of nets takes its lanes together, the first pool nearest the rows. Every
@@ -395,18 +478,7 @@ proc lanes {name pools} {
         foreach net $pool {
             if {![info exists span($net)]} { continue }
             lassign $span($net) low high
-            set index 0
-            foreach ranges $used {
-                set free 1
-                foreach range $ranges {
-                    lassign $range a b
-                    if {$low < $b + 2.0 && $high > $a - 2.0} { set free 0 }
-                }
-                if {$free} { break }
-                incr index
-            }
-            if {$index == [llength $used]} { lappend used {} }
-            lset used $index [concat [lindex $used $index] [list [list $low $high]]]
+            set index [firstfit used $low $high 2.0]
             set lane($net) [expr {$x - 0.8 * $index}]
         }
         set x [expr {$x - 0.8 * [llength $used] - 0.8}]
