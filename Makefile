@@ -43,9 +43,26 @@ build/layout/%.gds: layout/%.tcl
 	$(MAGIC) $< < /dev/null
 	@test -s $@
 
+# MERGED EXTRACTIONS
+# sucdelta's benches simulate integ1, integ2 and bias from Magic's extraction with their parallel fingers
+# merged into m= copies: the same devices, nets and wiring, with a third of the instances. Each leaf's own
+# configuration signs off on Magic's netlist, and cmp, whose mismatch sucdelta samples, keeps it too, because
+# m= copies share one mismatch draw. signoff extract refuses a layout that does not match its schematic.
+.PHONY: extracted
+MERGED := integ1 integ2 bias
+extracted: $(MERGED:%=build/extracted/%.merged.spice)
+
+build/extracted/%.spice: build/layout/%.gds signoff/%.toml
+	@rm -f $@
+	signoff extract signoff/$*.toml $*
+	@test -s $@
+
+.PRECIOUS: build/extracted/%.spice
+build/extracted/%.merged.spice: build/extracted/%.spice scripts/merge_fingers.tcl
+	tclsh scripts/merge_fingers.tcl $< $@
+
 # Wiring on each summing node of the extracted core, against 2.7% of Cs1 + Ci1 (121 fF).
-summing: layout
-	signoff extract signoff/integ1.toml integ1
+summing: build/extracted/integ1.spice
 	tclsh scripts/summing_cap.tcl build/extracted/integ1.spice 121
 
 layout-plot: layout
@@ -60,25 +77,25 @@ test:
 	tclsh tests/all.tcl
 
 # DESIGN RUNS
-convert: netlists layout ctrl
+convert: netlists layout extracted ctrl
 	$(SIM) convert --corner $(CORNER) -j 1
 
-trim: netlists layout ctrl
+trim: netlists layout extracted ctrl
 	$(SIM) trim --corner $(CORNER) -j 1
 
 # A part is trimmed once, at tt: the tail error at every corner with the code that tt picks
 CORNERS := tt,ss_cold,ss_hot,ff_hot
-trim-drift: netlists layout ctrl
+trim-drift: netlists layout extracted ctrl
 	$(SIM) trim --corner $(CORNERS) -j 4 --out build/signoff/trim_drift
 	tclsh scripts/trim_drift.tcl build/signoff/trim_drift $(CORNERS) 60
 
 switches: netlists
 	$(SIM) switches --corner ss_cold,ff_hot -j 2
 
-noise: netlists layout
+noise: netlists layout extracted
 	$(SIM) ota1_noise --corner tt,ss_cold,ss_hot,ff_hot -j 4
 
-overload: netlists layout ctrl
+overload: netlists layout extracted ctrl
 	$(SIM) overload overload_dc overload_model --corner tt,ss_cold -j 2
 
 # CONTROL LOGIC
@@ -92,7 +109,7 @@ build/ctrl/ctrl.spice: rtl/ctrl.sv flow/ctrl/config.mk flow/ctrl/constraint.sdc 
 	tclsh scripts/ctrl_netlist.tcl build/ctrl/results/6_final.v $@
 
 # SIGN-OFF
-signoff: netlists layout ctrl
+signoff: netlists layout extracted ctrl
 	signoff run $(CONFIG) -j $(JOBS)
 
 clean:
@@ -117,7 +134,7 @@ mismatch: netlists layout
 # ss_hot is the worst corner for noise, and ff_hot has the smallest capacitors.
 .PHONY: sweep
 SWEEP := build/signoff/sweep
-sweep: netlists layout
+sweep: netlists layout extracted
 	$(SIM) sndr_sweep --corner ss_hot,ff_hot -j 2 --out $(SWEEP)
 
 # DATASHEET PLOTS

@@ -12,8 +12,8 @@ namespace eval model {
 
 # CAPACITORS OF THE NETLIST
 # Sampling and integrating units of one integrator's subcircuit, by the nets of their plates, as
-# {sampling integrating width length}, the first two as units a side. The common-mode feedback's units
-# and the dummies join other nets and are not counted.
+# {sampling integrating width length}, the first two as units a side. An instance with m= copies counts
+# as that many units. The common-mode feedback's units and the dummies join other nets and are not counted.
 proc model::capacitors {path subckt} {
     if {![file readable $path]} {
         error "model: no netlist $path"
@@ -39,15 +39,20 @@ proc model::capacitors {path subckt} {
         set plates [lsort [lrange $words 1 2]]
         set width ""
         set length ""
+        set copies 1
         foreach word [lrange $words 4 end] {
             regexp {^w=(.+)$} $word -> width
             regexp {^l=(.+)$} $word -> length
+            regexp {^m=(.+)$} $word -> copies
+        }
+        if {![string is integer -strict $copies] || $copies < 1} {
+            error "model: $subckt has a unit with m=$copies"
         }
         switch -- $plates {
-            {outp sump} { dict incr integrating p }
-            {outn sumn} { dict incr integrating n }
-            {botp topp} { dict incr sampling p }
-            {botn topn} { dict incr sampling n }
+            {outp sump} { dict incr integrating p $copies }
+            {outn sumn} { dict incr integrating n $copies }
+            {botp topp} { dict incr sampling p $copies }
+            {botn topn} { dict incr sampling n $copies }
             default { continue }
         }
         dict set sizes [list $width $length] 1

@@ -12,6 +12,14 @@ test model-capacitors {four sampling and eight integrating units a side of 11 by
     model::capacitors [file join $cases model_caps.spice] integ1
 } -result {{p 4 n 4} {p 8 n 8} 11 11}
 
+test model-capacitors-copies {units merged into m= copies count as that many} -body {
+    model::capacitors [file join $cases model_caps.spice] integ4
+} -result {{p 4 n 4} {p 8 n 8} 11 11}
+
+test model-capacitors-garbled-copies {a count of copies that is no whole number fails} -body {
+    model::capacitors [file join $cases model_caps.spice] integ5
+} -returnCodes error -match glob -result {*m=four*}
+
 test model-capacitors-sizes {units of two sizes fail} -body {
     model::capacitors [file join $cases model_caps.spice] integ2
 } -returnCodes error -match glob -result {*2 unit sizes*}

@@ -42,3 +42,20 @@ X6 sumn OUTN sky130_fd_pr__cap_mim_m3_1 l=7 w=7
 X1 topp botp sky130_fd_pr__cap_mim_m3_1 l=11 w=11
 X2 topn botn sky130_fd_pr__cap_mim_m3_1 l=11 w=11
 .ends integ3
+
+* integ1 with its units merged into m= copies, as scripts/merge_fingers.tcl writes it
+.subckt integ4 VDD VSS OUTP OUTN sump sumn
+X1 topp botp sky130_fd_pr__cap_mim_m3_1 l=11 w=11 m=4
+X2 topn botn sky130_fd_pr__cap_mim_m3_1 l=11 w=11 m=4
+X3 sump OUTP sky130_fd_pr__cap_mim_m3_1 l=11 w=11 m=7
+X4 OUTP sump sky130_fd_pr__cap_mim_m3_1 l=11 w=11 m=1
+X5 sumn OUTN sky130_fd_pr__cap_mim_m3_1 l=11 w=11 m=8
+X6 VSS VSS sky130_fd_pr__cap_mim_m3_1 l=11 w=11 m=20
+.ends integ4
+
+.subckt integ5 VDD VSS OUTP OUTN sump sumn
+X1 topp botp sky130_fd_pr__cap_mim_m3_1 l=11 w=11 m=4
+X2 topn botn sky130_fd_pr__cap_mim_m3_1 l=11 w=11 m=four
+X3 sump OUTP sky130_fd_pr__cap_mim_m3_1 l=11 w=11 m=8
+X5 sumn OUTN sky130_fd_pr__cap_mim_m3_1 l=11 w=11 m=8
+.ends integ5
