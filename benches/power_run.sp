@@ -40,13 +40,13 @@ covl ovl 0 100f
 
 * KLU runs these transients about a fifth faster, with the same results. Bypass skips a device whose
 * terminals moved less than the tolerances since its last evaluation, mostly the idle gates of the
-* control logic.
+* control logic. Steps of up to 20 ns between the clock's edges, where truncation error allows them, as in convert.
 .option klu
 .option bypass=1
 
 .control
 save i(vdd) i(vrp) i(vrn)
-tran 2n 24.1u
+tran 2n 24.1u 0 20n
 let first = 1n + 73 * 195.3125n
 let last = first + 50 * 195.3125n
 meas tran supply avg i(vdd) from=$&first to=$&last
