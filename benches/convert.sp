@@ -49,8 +49,8 @@ covl ovl 0 100f
 * mostly in the idle gates of the control logic. It moved the first integrator's samples by under 0.5 mV,
 * but a decision right at the comparator's threshold can then go the other way (at tt the mean moved by one
 * bit of 256).
-* A step of up to 20 ns between the clock's edges, where truncation error allows it, took 17% off a 24 us run
-* at tt beside the default of 5 ns; the edges and the settling still set their own steps.
+* A step of up to 20 ns between the clock's edges, where truncation error allows it, cut the time points of a
+* 24 us run at tt by 14% against the default of 5 ns; the edges and the settling still set their own steps.
 .option klu
 .option bypass=1
 

@@ -247,10 +247,13 @@ Review of the plan for the margin and the leaf layouts
        the two integ1 faults
      - serious
      - the bias layout takes every net from the netlisted schematic, so ``startup_gate_grounded`` is rebuilt
-       with ``make netlists layout`` and reaches the extracted bias. ``ota1_tail_finger_width`` patches the
-       shared unit helper in ``layout/lib.tcl`` and ``ci_unit_wrong_branch`` the array of
-       ``layout/integ1.tcl``. A new layout fault, ``trim_unit_wrong_bit``, wires a DAC unit to the wrong bit
-     - the fault runs of sucdelta, integ1 and bias
+       with ``make netlists layout extracted`` and reaches the extracted bias, where ``bias_startup`` catches
+       it. ``ota1_tail_finger_width`` patches the shared unit helper in ``layout/lib.tcl`` and
+       ``ci_unit_wrong_branch`` the array of ``layout/integ1.tcl``; both draw what the netlist does not hold,
+       and integ1's LVS catches both, because sucdelta simulates the merged extraction, which signoff holds
+       against the schematic. A new layout fault, ``trim_unit_wrong_bit``, wires a DAC unit to the wrong bit,
+       and bias's LVS catches it
+     - the fault runs of sucdelta, integ1 and bias, in the clean-clone CI run that the README names
 
 Found while building
 --------------------
@@ -376,11 +379,90 @@ Found while building
      - minor
      - the bridges reach 10 nm past the device edges (``doc/notes/integ1-layout.md``)
      - integ1's DRC
+   * - The comparator's first layout gave a nominal offset of 2.72 mV at tt on the extraction, against 0 on
+       the schematic: XN carried about 3.1 fF more wiring than XP and OM 2.4 fF more than OP, because the far
+       unit of each pair got the longer track. Half a femtofarad on XP moves the offset by about 1.9 mV
+     - minor
+     - tracks of a pair drawn to one length, the nearer pair alternating between the cross-pair rows, and a
+       VSS track between XP and XN in the input row: 0.04 mV at tt (``doc/notes/cmp-layout.md``)
+     - cmp's configuration, 30 mismatch samples at every corner on the extraction
+   * - The same layout held 6.8 to 8.7 fF between OP and OM, neighbours in every row and lane, which gave the
+       latch a memory: a nominal hysteresis of -0.16 mV at tt, down to -0.8 mV over the samples
+     - minor
+     - OP and OM parted by a quiet track or an empty level everywhere: 2.7 fF, and -0.08 mV nominal
+     - cmp's configuration (hysteresis 0 to -0.56 mV over every corner and sample)
+   * - The comparator's tail drawn as two fingers of 1 um at L = 0.15 um failed DRC in both decks, and LVS
+       found TAIL joined to VSS: at that pitch the row helper's metal1 gate bar comes within 0.14 um of the
+       source stripes
+     - minor
+     - the tail is one finger of 2 um. The helper itself is unchanged, and stands in ``signoff/pending`` as an
+       open find until it is fixed
+     - cmp's DRC and LVS
+   * - The bias layout's first draft read each resistor through the transistors' helper, took the finger
+       count as the resistor's upper end, and joined every upper end of both strings: LVS found 10 resistors
+       where the schematic has two strings
+     - minor
+     - resistors return their two ends as capacitors do (``doc/notes/bias-layout.md``)
+     - bias's LVS
+   * - With all four drawn blocks extracted, convert at ff_hot did not finish within signoff's 30 minutes in
+       CI, and took 1932 s of CPU at tt in one ``signoff sim`` run, because Magic writes every finger and
+       capacitor unit as an instance (705 in the four blocks)
+     - serious
+     - sucdelta simulates integ1, integ2 and bias from Magic's extraction with parallel fingers merged into
+       m= copies (239 instances with cmp's), and the whole-modulator transients step up to 20 ns between
+       edges. convert is still over its 12 minutes a corner: the control logic's gates are about 80% of its
+       transistor run (``doc/notes/extracted-convert-cpu.md``)
+     - the README's CPU table; ``tests/merge_fingers.test``
+   * - On the merged netlists the model counted each merged capacitor instance as one unit, so Ci1 read one
+       unit a side in place of twelve, and convert's agreement at tt read 152% against the 5% row
+     - serious
+     - the model counts m= copies as units
+     - ``tests/model.test``; ``model_agreement`` (1.195% at tt in a ``signoff sim`` run)
 
 Recorded runs
 -------------
 
-These runs are outside CI. Each was made with ``signoff sim`` on the schematics. The noise run is of this revision. The switch, crossing, mismatch and overload runs are of the first circuit (Cs1 1 pF, tail 40 uA) and were not repeated on this revision. Its switches have not changed since.
+These runs are outside CI. Each was made with ``signoff sim``. The trim runs below are on the drawn blocks' extractions; the others on the schematics. The noise run is of an earlier revision of this circuit, before integ2, cmp and bias were drawn. The switch, crossing, mismatch and overload runs are of the first circuit (Cs1 1 pF, tail 40 uA) and were not repeated on this revision. Its switches have not changed since.
+
+``make trim-drift``, run after the clean-clone CI run of 62a37a2 on the top with integ1, integ2 and bias merged
+and cmp extracted, trims once at tt and reads the tail on the VDDT pin at every corner with that code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Own code
+     - Own error
+     - Tail with code 8
+     - Error with code 8
+   * - tt
+     - 8
+     - 0.20%
+     - 60.12 uA
+     - 0.20%
+   * - ss_cold
+     - 11
+     - 0.01%
+     - 53.83 uA
+     - 10.28%
+   * - ss_hot
+     - 12
+     - 0.43%
+     - 52.24 uA
+     - 12.93%
+   * - ff_hot
+     - 5
+     - 0.28%
+     - 68.35 uA
+     - 13.92%
+
+ss_cold and ss_hot share process, supply and resistors and differ by 3.0% at code 8, so most of the error
+is the corner, not the temperature. The trimmed search that every block bench runs on the bias bench
+(``trim_bias``, benches/trim_sweep.sp, with CLK and RST_N held as on the top) picked code 8 at tt in the same
+session, 60.123 uA, as the top did. Before the search was held, the clocked search on the bias bench and the
+held search on the top were compared once, on the bias cell's schematic: code 8 at tt (59.892 uA clocked,
+59.894 uA held) and code 5 at ff_hot on both.
+
 
 ``make switches`` (bottom-plate transmission gate, nfet_01v8_lvt 16 um and pfet_01v8_lvt 32 um, L 0.35 um):
 
