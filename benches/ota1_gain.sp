@@ -52,7 +52,7 @@ xdut vdd vddt 0 vinp vinn vrefp vrefn outp outn p1 p1b p1d p1db p2 p2b p2dp p2dp
 
 * NEXT STAGES
 * OTA2's IBP diode on the bias, and the second integrator's sampling branch on each output.
-xibp2 ibp2 ibp2 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
+xibp2 ibp2 ibp2 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
 xsp outp bp2 p1d p1db vdd 0 sw_tg
 xcp tp2 bp2 sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xtp tp2 vcmi p1 0 sw_n

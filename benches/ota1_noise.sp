@@ -18,8 +18,8 @@ rb0 b0 trim0 1k
 rb1 b1 trim1 1k
 rb2 b2 trim2 1k
 rb3 b3 trim3 1k
-* diode of the other OTA
-xother ibp_other ibp_other vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* diode of the other OTA (ota_fc_q M1, 10/2)
+xother ibp_other ibp_other vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * PHASES HELD IN THE INTEGRATING STATE
 vp1 p1 0 0

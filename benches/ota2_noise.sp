@@ -18,7 +18,7 @@ rb0 b0 trim0 1k
 rb1 b1 trim1 1k
 rb2 b2 trim2 1k
 rb3 b3 trim3 1k
-* diode of the other OTA
+* diode of the other OTA (ota_fc M1, 40/2)
 xother ibp_other ibp_other vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * PHASES HELD IN THE INTEGRATING STATE
