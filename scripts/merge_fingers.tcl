@@ -1,13 +1,16 @@
 # Parallel fingers of Magic's flat extraction, merged into one instance with m= copies.
 #
-# Magic writes each finger of a drawn device, and each unit of a capacitor array, as an instance of its own, so
-# OTA1's input pair is 32 transistors where the schematic has two. ngspice evaluates every instance at every time
-# point, and the fingers are most of the extracted top's cost. Fingers that share all their nets, model, W and L
-# are one device with m copies. Their drain and source areas and perimeters are kept per net: a finger at a
-# row's end has a larger outer diffusion, and the merged copy carries the mean that each net sees, so the total
-# junction capacitance on each net is Magic's. Resistors, wiring capacitors and every other line pass unchanged.
+# Magic writes each finger of a drawn device, and each unit of a capacitor array, as an instance of its
+# own, so OTA1's input pair is 32 transistors where the schematic has two. ngspice evaluates every instance
+# at every time point, and a 24 us run of the whole modulator took 387 s of CPU on Magic's netlists against
+# 233 s with their fingers merged. Fingers of one subcircuit that share all their nets, model, W and L are
+# one device with m copies. Their drain and source areas and perimeters are kept per net: a finger at a
+# row's end has a larger outer diffusion, and the merged copy carries the mean that each net sees, so the
+# total junction capacitance on each net is Magic's. Resistors, wiring capacitors and every other line pass
+# unchanged.
 #
-# m= copies share one mismatch draw, so a block whose mismatch is sampled keeps Magic's netlist finger by finger.
+# m= copies share one mismatch draw, so a block whose mismatch is sampled keeps Magic's netlist finger by
+# finger.
 
 namespace eval fingers {}
 
@@ -53,8 +56,10 @@ proc fingers::merge {text} {
     set out {}
     set count 0
     set kept 0
+    set subckt ""
     foreach line $lines {
         if {![regexp {^[Xx]} $line]} {
+            regexp -nocase {^\.subckt\s+(\S+)} $line -> subckt
             lappend out $line
             continue
         }
@@ -67,7 +72,7 @@ proc fingers::merge {text} {
             lassign [lrange $words 1 4] drain gate source bulk
             set values [fingers::parameters [lrange $words 6 end] $line]
             set nets [lsort [list $drain $source]]
-            set key [list mos {*}$nets $gate $bulk $model [dict get $values w] [dict get $values l]]
+            set key [list mos $subckt {*}$nets $gate $bulk $model [dict get $values w] [dict get $values l]]
             set area [dict create]
             foreach {net a p} [list $drain ad pd $source as ps] {
                 dict set area $net [list [fingers::get $values $a 0.0] [fingers::get $values $p 0.0]]
@@ -79,7 +84,7 @@ proc fingers::merge {text} {
         } elseif {[regexp {^sky130_fd_pr__cap_mim_} $model] && $at == 3} {
             # A MIM capacitor: its top plate comes first, so the order stays.
             set values [fingers::parameters [lrange $words 4 end] $line]
-            set key [list cap {*}[lrange $words 1 2] $model [dict get $values w] [dict get $values l]]
+            set key [list cap $subckt {*}[lrange $words 1 2] $model [dict get $values w] [dict get $values l]]
             set area {}
         } elseif {[regexp {^sky130_fd_pr__res_} $model] && $at == 4} {
             # A resistor segment stays as it is: segments in series are not copies.
@@ -108,7 +113,7 @@ proc fingers::merge {text} {
         set group [dict get $groups $key]
         set copies [dict get $group copies]
         if {[lindex $key 0] eq "mos"} {
-            lassign $key - one two gate bulk model w l
+            lassign $key - - one two gate bulk model w l
             set sums [dict get $group sums]
             lassign [dict get $sums $one] ad pd
             if {$one eq $two} {
@@ -124,7 +129,7 @@ proc fingers::merge {text} {
                 [dict get $group name] $one $gate $two $bulk $model [expr {$ad / $copies}] [expr {$pd / $copies}] \
                 [expr {$as / $copies}] [expr {$ps / $copies}] $w $l $copies]
         } else {
-            lassign $key - top bottom model w l
+            lassign $key - - top bottom model w l
             set line [format "%s %s %s %s l=%s w=%s m=%d" [dict get $group name] $top $bottom $model $l $w $copies]
         }
         lset out [dict get $group at] $line

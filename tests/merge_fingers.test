@@ -50,6 +50,11 @@ test fingers-resistors {resistor segments pass unchanged} -body {
     list [device [merged fingers_row.spice] X9] [device [merged fingers_row.spice] X10]
 } -result {{X9 D T B sky130_fd_pr__res_high_po_0p69 l=10} {X10 D T B sky130_fd_pr__res_high_po_0p69 l=10}}
 
+test fingers-subcircuits {fingers merge within a subcircuit, never across two} -body {
+    set text [merged fingers_two.spice]
+    list [lrange $text 1 2] [regexp -all -line {^X0 .* m=2$} [lindex $text 0]] [regexp -all -line {^X0 .* m=1$} [lindex $text 0]]
+} -result {{3 2} 1 1}
+
 test fingers-garbled {a size that is not a number fails} -body {
     merged fingers_garbled.spice
 } -returnCodes error -match glob -result {*cannot read 'w=2u5'*}
