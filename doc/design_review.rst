@@ -404,6 +404,14 @@ Found while building
      - minor
      - resistors return their two ends as capacitors do (``doc/notes/bias-layout.md``)
      - bias's LVS
+   * - The OTA1 block benches (gain walk, settling step, trim search, loop and noise) loaded IBP2 with a 5/2
+       diode for OTA2's bias, and OTA2's loop and noise benches loaded IBP1 with a 20/2 diode for OTA1's, sizes
+       from earlier OTAs; the cells now draw 10/2 and 40/2
+     - minor
+     - each bench's diode is the cell's, with a comment naming it. At tt the SNDR moved from 80.61 to 80.15 dB
+       and at ff_hot from 79.39 to 79.64 dB, through the model's parameters; the noise and every other row
+       moved by less than 0.1 of its unit
+     - the clean-clone CI runs of 62a37a2 and 7bb5aff
    * - With all four drawn blocks extracted, convert at ff_hot did not finish within signoff's 30 minutes in
        CI, and took 1932 s of CPU at tt in one ``signoff sim`` run, because Magic writes every finger and
        capacitor unit as an instance (705 in the four blocks)
@@ -424,7 +432,7 @@ Recorded runs
 
 These runs are outside CI. Each was made with ``signoff sim``. The trim runs below are on the drawn blocks' extractions; the others on the schematics. The noise run is of an earlier revision of this circuit, before integ2, cmp and bias were drawn. The switch, crossing, mismatch and overload runs are of the first circuit (Cs1 1 pF, tail 40 uA) and were not repeated on this revision. Its switches have not changed since.
 
-``make trim-drift``, run after the clean-clone CI run of 62a37a2 on the top with integ1, integ2 and bias merged
+``make trim-drift``, run at 62a37a2 (whose top is the same as 7bb5aff's) on the top with integ1, integ2 and bias merged
 and cmp extracted, trims once at tt and reads the tail on the VDDT pin at every corner with that code:
 
 .. list-table::
@@ -458,8 +466,8 @@ and cmp extracted, trims once at tt and reads the tail on the VDDT pin at every 
 
 ss_cold and ss_hot share process, supply and resistors and differ by 3.0% at code 8, so most of the error
 is the corner, not the temperature. The trimmed search that every block bench runs on the bias bench
-(``trim_bias``, benches/trim_sweep.sp, with CLK and RST_N held as on the top) picked code 8 at tt in the same
-session, 60.123 uA, as the top did. Before the search was held, the clocked search on the bias bench and the
+(``trim_bias``, benches/trim_sweep.sp, with CLK and RST_N held as on the top) picked code 8 at tt at 7bb5aff,
+60.123 uA, as the top did. Before the search was held, the clocked search on the bias bench and the
 held search on the top were compared once, on the bias cell's schematic: code 8 at tt (59.892 uA clocked,
 59.894 uA held) and code 5 at ff_hot on both.
 

@@ -46,7 +46,7 @@ Audio performance is predicted by a real-number SystemVerilog model of the loop,
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone of commit 62a37a2, with an empty HOME, which ran `signoff run` on signoff/sucdelta.toml and on the four leaf configurations (signoff/integ1.toml, signoff/integ2.toml, signoff/cmp.toml and signoff/bias.toml). All five ended `SIGNOFF PASS`, and the run took 25 min 10 s. The worst value over the corners is given, with the corner where it occurs. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, R and C high), ss_hot (1.7 V, 85 C, R and C high) and ff_hot (1.9 V, 85 C, R and C low). Every bench that holds OTA1 runs its own trim search first and works at the code it picks (8 at tt, 11 at ss_cold, 12 at ss_hot, 5 at ff_hot).
+Every figure below comes from one `.ci/run` in a clean clone of commit 7bb5aff, with an empty HOME, which ran `signoff run` on signoff/sucdelta.toml and on the four leaf configurations (signoff/integ1.toml, signoff/integ2.toml, signoff/cmp.toml and signoff/bias.toml). All five ended `SIGNOFF PASS`, and the run took 23 min 25 s. The worst value over the corners is given, with the corner where it occurs. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, R and C high), ss_hot (1.7 V, 85 C, R and C high) and ff_hot (1.9 V, 85 C, R and C low). Every bench that holds OTA1 runs its own trim search first and works at the code it picks (8 at tt, 11 at ss_cold, 12 at ss_hot, 5 at ff_hot).
 
 The source column names the drawn blocks that the row's bench held as their extractions. integ1, integ2 and bias are simulated in sucdelta from Magic's extraction with parallel fingers merged into m= copies (`make extracted`), and cmp from Magic's extraction finger by finger, because its rows sample mismatch and m= copies share one mismatch draw. clkgen is always a schematic, the OTA loop benches build their networks from the leaf cells' schematics, and the control logic is its routed kit cells as transistors, without their wiring. signoff prints every sucdelta row as met on the schematic, because clkgen is not drawn. "Model" means the real-number model with parameters from that bench's own block simulations at the corner: OTA1's gain walk and the settling step on the extracted integ1, OTA2's loop on its leaf cells, the comparator extracted, the capacitors from the extracted netlists, and the noise from .noise estimates of leaf-cell networks.
 
@@ -65,8 +65,8 @@ The source column names the drawn blocks that the row's bench held as their extr
 | comparator hysteresis, 30 mismatch samples (cmp_hysteresis) | 10 mV max | 0.08 mV | ss_cold | cmp, mismatch |
 | comparator offset sigma, 30 mismatch samples (cmp_offset_sigma) | 10 mV max | 4.33 mV | ss_hot | cmp, mismatch |
 | trimmed tail current error, code chosen at each corner (trim_tail) | 8% max | 0.43% | ss_hot | integ1, integ2, bias, cmp |
-| SNDR, -6 dBFS at 1 kHz, 20 kHz band (sndr) | 78 dB min | 79.39 dB | ff_hot | model; integ1, integ2, bias, cmp in its block benches; noise from .noise estimates |
-| SNDR, stretch (sndr_stretch) | 82 dB min | 79.39 dB, missed | ff_hot | model |
+| SNDR, -6 dBFS at 1 kHz, 20 kHz band (sndr) | 78 dB min | 79.64 dB | ff_hot | model; integ1, integ2, bias, cmp in its block benches; noise from .noise estimates |
+| SNDR, stretch (sndr_stretch) | 82 dB min | 79.64 dB, missed | ff_hot | model |
 | first-integrator rms, model with its noise off against transistors (model_agreement) | 5% max | 2.62% | ss_hot | model and integ1, integ2, bias, cmp |
 | supply power after trim (power) | 450 uW max | 368.2 uW | tt | integ1, integ2, bias, cmp |
 | supply power, stretch (power_stretch) | 300 uW max | 368.2 uW, missed | tt | integ1, integ2, bias, cmp |
@@ -95,12 +95,12 @@ The model injects each integrator's noise as it is held a sample, referred to th
 
 | corner | phase 1 (kT/C) | phase 2 | of it OTA1 | OTA1 flicker | second integrator | total | SNDR |
 |---|---|---|---|---|---|---|---|
-| tt | 6.6 uV | 10.7 uV | 10.0 uV | 5.5 uV | 1.0 uV | 13.8 uV | 80.61 dB |
-| ss_cold | 5.7 uV | 9.1 uV | 8.4 uV | 5.4 uV | 0.9 uV | 12.1 uV | 81.17 dB |
-| ss_hot | 6.8 uV | 10.9 uV | 10.0 uV | 5.5 uV | 1.1 uV | 14.0 uV | 80.15 dB |
-| ff_hot | 7.7 uV | 12.7 uV | 11.7 uV | 5.7 uV | 1.2 uV | 15.9 uV | 79.39 dB |
+| tt | 6.6 uV | 10.7 uV | 10.0 uV | 5.5 uV | 1.0 uV | 13.8 uV | 80.15 dB |
+| ss_cold | 5.7 uV | 9.1 uV | 8.4 uV | 5.4 uV | 0.9 uV | 12.1 uV | 81.32 dB |
+| ss_hot | 6.8 uV | 10.9 uV | 10.0 uV | 5.5 uV | 1.1 uV | 14.0 uV | 80.65 dB |
+| ff_hot | 7.7 uV | 12.7 uV | 11.7 uV | 5.7 uV | 1.2 uV | 15.9 uV | 79.64 dB |
 
-The first release counted OTA1's white floor only in band and gave 80.2 dB at ff_hot; counted as sampled, the same circuit would have left the 78 dB row with no margin. Cs1 and Ci1 were raised to 1.5 and 3 pF with OTA1 widened by 1.5, its folding current cut to 0.55 of the tail and one unit put across its outputs. The aim was 79.5 dB at every corner, and ff_hot stayed 0.04 dB short of it after three recorded attempts (doc/notes/ota.md); with all four blocks extracted it is 79.39 dB, 0.11 dB short. The 82 dB stretch row is missed by 2.6 dB. OTA1's thermal noise is the largest part, and chopping, which removes only the flicker (5.4 to 5.7 uV), would gain about 1 dB. The sampled noise by device group at every corner is recorded in doc/design_review.rst (`make noise`).
+The first release counted OTA1's white floor only in band and gave 80.2 dB at ff_hot; counted as sampled, the same circuit would have left the 78 dB row with no margin. Cs1 and Ci1 were raised to 1.5 and 3 pF with OTA1 widened by 1.5, its folding current cut to 0.55 of the tail and one unit put across its outputs. The aim was 79.5 dB at every corner, and ff_hot stayed 0.04 dB short of it after three recorded attempts (doc/notes/ota.md); with all four blocks extracted the lowest is 79.64 dB, at ff_hot. Against the clean-clone run of 62a37a2, in which the OTA1 block benches still loaded IBP2 with a 5/2 diode in place of OTA2's 10/2, the noise is the same to 0.1 uV and the SNDR moved by up to 0.5 dB (80.61 to 80.15 dB at tt, 79.39 to 79.64 dB at ff_hot), through the parameters that the model takes from those benches. The 82 dB stretch row is missed by 2.4 dB. OTA1's thermal noise is the largest part, and chopping, which removes only the flicker (5.4 to 5.7 uV), would gain about 1 dB. The sampled noise by device group at every corner is recorded in doc/design_review.rst (`make noise`).
 
 The change costs power: 368.2 uW at tt against 299.6 uW for the first circuit, so the 300 uW stretch row is given up. integ1's summing nodes carry 88.6 and 89.5 fF of extracted wiring, 2.0% of Cs1 + Ci1 (`make summing`).
 
@@ -118,7 +118,7 @@ ota1_tail_finger_width was caught by sndr while sucdelta simulated Magic's extra
 
 ### Convert and the model's agreement
 
-`convert` runs the trim search, starts the whole modulator on transistors from a supply ramp, runs the model's block benches beside it, and then the model with its noise off from the same released state. It prints the bitstream mean (0.2422 to 0.2500), the model's mean (0.2422 to 0.2500), the first integrator's rms error (0.09 to 2.62%) and the rms of the cycle-by-cycle difference (197 to 225 mV). The difference is large although the rms agrees, because a decision right at the comparator's threshold goes the other way after a few dozen cycles, and each such cycle is a 0.5 V step. OTA1's tail current at release is within 0.12% of its final value at every corner, read on the VDDT pin.
+`convert` runs the trim search, starts the whole modulator on transistors from a supply ramp, runs the model's block benches beside it, and then the model with its noise off from the same released state. It prints the bitstream mean (0.2422 to 0.2500), the model's mean (0.2422 to 0.2500), the first integrator's rms error (0.095 to 2.62%) and the rms of the cycle-by-cycle difference (197 to 225 mV). The difference is large although the rms agrees, because a decision right at the comparator's threshold goes the other way after a few dozen cycles, and each such cycle is a 0.5 V step. OTA1's tail current at release is within 0.12% of its final value at every corner, read on the VDDT pin.
 
 The control logic acts during every run of the whole modulator (convert, power and the overload runs), as its 39 routed kit cells held as transistors. The transistor runs of convert and power use device bypass, which skips a device whose terminals moved less than the tolerances since its last evaluation, and take steps of up to 20 ns between the clock's edges where truncation error allows. The kit's model of dlygate4sd3_1 stops ngspice at ss_cold, so the flow does not use that cell (`doc/notes/dlygate-ss-cold.md`).
 
@@ -129,27 +129,27 @@ Each bench prints its CPU time (`cpu_s`: ngspice's own for the analog benches, w
 | bench | runs | CPU time a run |
 |---|---|---|
 | bias_loop | 4 | 0.6 to 0.7 s |
-| bias_start | 8 | 1.3 to 3.3 s |
-| cmp | 120 | 4.1 to 6.4 s |
-| convert | 4 | 1,097 to 1,173 s |
-| ctrl_bench | 1 | 16.4 s |
-| ctrl_flow | 1 | 126 s |
+| bias_start | 8 | 1.4 to 2.8 s |
+| cmp | 120 | 3.5 to 6.2 s |
+| convert | 4 | 1,042 to 1,081 s |
+| ctrl_bench | 1 | 14.8 s |
+| ctrl_flow | 1 | 130 s |
 | ctrl_reset | 1 | under 0.1 s |
-| integ1_settle | 4 | 50 to 52 s |
-| ota1_gain | 4 | 74 to 86 s |
-| ota1_loop | 4 | 43 to 48 s |
-| ota2_loop | 4 | 24 to 28 s |
-| power | 1 | 346 s |
-| sndr | 4 | 147 to 163 s |
-| trim | 4 | 63 to 67 s |
-| integ1: ota1_gain | 4 | 94 to 100 s |
-| integ2: ota2_loop | 4 | 27 to 35 s |
-| cmp: cmp | 120 | 4.0 to 6.4 s |
-| bias: bias_start | 8 | 3.6 to 9.0 s |
+| integ1_settle | 4 | 46 to 53 s |
+| ota1_gain | 4 | 86 to 91 s |
+| ota1_loop | 4 | 41 to 46 s |
+| ota2_loop | 4 | 29 to 32 s |
+| power | 1 | 302 s |
+| sndr | 4 | 125 to 133 s |
+| trim | 4 | 48 to 64 s |
+| integ1: ota1_gain | 4 | 101 to 112 s |
+| integ2: ota2_loop | 4 | 33 to 38 s |
+| cmp: cmp | 120 | 3.9 to 6.2 s |
+| bias: bias_start | 8 | 3.7 to 10.1 s |
 
-The spec check of sucdelta took 1399 s on 8 cores and its two planted faults 17 s. The leaf configurations took 100 s (bias), 234 s (integ2), 458 s (integ1) and 580 s (cmp) for their rows, with two cores each, beside sucdelta. The whole `.ci/run` took 25 min 10 s, within the 30 minutes that it aims at.
+The spec check of sucdelta took 1289 s on 8 cores and its two planted faults 16 s. The leaf configurations took 101 s (bias), 257 s (integ2), 496 s (integ1) and 614 s (cmp) for their rows, with two cores each, beside sucdelta. The whole `.ci/run` took 23 min 25 s, within the 30 minutes that it aims at. An earlier clean-clone run of 62a37a2, with OTA2's bias diode in the OTA1 block benches still at 5/2, took 25 min 10 s and convert 1,097 to 1,173 s.
 
-convert took 1,097 to 1,173 s of CPU a corner, over the 12 minutes that it aims at, and it stands in `signoff/pending` with that figure. Its transistor run is 962 to 1,030 s of that. Before the three new blocks were merged, with Magic's extraction as it came, convert at ff_hot did not finish within signoff's 30 minutes in CI. Merging the parallel fingers (705 instances in the four blocks become 239) cut a 24 us run of the deck from 387 s to 233 s of CPU, steps of up to 20 ns cut its time points by 14%, and the control logic's 526 transistors are now about 80% of what remains: the same deck took 330 s with the routed gates and 67 s with four inverters in their place, for timing only (doc/notes/extracted-convert-cpu.md). The RTL through d_cosim was timed before and cost nearly as much as the gates, because the bridges' events break the time step as the gates' edges do (doc/notes/control-logic-cost.md).
+convert took 1,042 to 1,081 s of CPU a corner, over the 12 minutes that it aims at, and it stands in `signoff/pending` with that figure. Its transistor run is 880 to 916 s of that. Before the three new blocks were merged, with Magic's extraction as it came, convert at ff_hot did not finish within signoff's 30 minutes in CI. Merging the parallel fingers (705 instances in the four blocks become 239) cut a 24 us run of the deck from 387 s to 233 s of CPU, steps of up to 20 ns cut its time points by 14%, and the control logic's 526 transistors are now about 80% of what remains: the same deck took 330 s with the routed gates and 67 s with four inverters in their place, for timing only (doc/notes/extracted-convert-cpu.md). The RTL through d_cosim was timed before and cost nearly as much as the gates, because the bridges' events break the time step as the gates' edges do (doc/notes/control-logic-cost.md).
 
 Runs outside CI, recorded in doc/design_review.rst: `make trim-drift` (below), `make noise` (both integrators' sampled noise at every corner), `make sweep` (the model's SNDR against level on the extracted core, about 4 minutes a corner: peak 83.5 dB at -1 dBFS at ss_hot, dynamic range 86.2 dB at ff_hot), and, of the first circuit and not repeated, `make overload`, `make mismatch` and `make crossings`.
 
@@ -168,7 +168,7 @@ Other targets: `make trim` (the production trim procedure on the top's VDDT pin,
 
 `make trim` sweeps the code from 0 to 15 on the whole top, one microsecond a code, with CLK and RST_N held low, reads the first OTA's tail current on the VDDT pin, and picks the code whose current is closest to 60 uA. Of two codes equally close, the lower one is taken. The procedure (scripts/trim.tcl, scripts/trim_bench.tcl, benches/trim_top.sp) rejects a missing or garbled sweep with an error and prints no code. Every block bench that holds OTA1 runs its own trim search on the bias bench (benches/trim_sweep.sp), held the same way, which picks the same code at every corner.
 
-A part is trimmed once, at room temperature. `make trim-drift` trims at tt and prints the tail error at every corner with that code (scripts/trim_drift.tcl). Run on the top with the merged extractions after the CI run of 62a37a2, it picks code 8 at tt (60.12 uA, 0.20%), and with code 8 the tail is 53.83 uA at ss_cold (10.3% low), 52.24 uA at ss_hot (12.9% low) and 68.35 uA at ff_hot (13.9% high). Most of that is the process, supply and resistor corner, which a part trimmed on its own die does not see: ss_cold and ss_hot, one process at -20 and 85 C, differ by 3.0%. Each corner's own code brings the tail within 0.43%. The locked trim_tail row keeps the code chosen at each corner.
+A part is trimmed once, at room temperature. `make trim-drift` trims at tt and prints the tail error at every corner with that code (scripts/trim_drift.tcl). Run on the top with the merged extractions at 62a37a2, whose top is the same as 7bb5aff's, it picks code 8 at tt (60.12 uA, 0.20%), and with code 8 the tail is 53.83 uA at ss_cold (10.3% low), 52.24 uA at ss_hot (12.9% low) and 68.35 uA at ff_hot (13.9% high). Most of that is the process, supply and resistor corner, which a part trimmed on its own die does not see: ss_cold and ss_hot, one process at -20 and 85 C, differ by 3.0%. Each corner's own code brings the tail within 0.43%. The locked trim_tail row keeps the code chosen at each corner.
 
 ## Layout of the repository
 

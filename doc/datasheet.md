@@ -2,7 +2,7 @@
 
 sucdelta is a second-order switched-capacitor sigma-delta modulator in SKY130 on one 1.8 V supply. It samples at 5.12 MHz, with an oversampling ratio of 128 for a 20 kHz band, and delivers a one-bit stream whose mean is the differential input over the reference span. Full scale is 1.0 Vppd (VREFP 1.10 V, VREFN 0.60 V). A 4-bit trim sets the first OTA's tail current in production, and a small block of kit standard cells synchronises the reset, registers the bitstream and flags overload.
 
-All figures are from the `signoff run` of CI named in the README (a clean clone of 62a37a2), unless a recorded run outside CI is named. The first and second integrators, the comparator and the bias generator are drawn, and every row whose bench holds one of them is simulated on its extraction: integ1, integ2 and bias from Magic's netlists with parallel fingers merged, cmp finger by finger. The clock generator is simulated as its schematic, the OTA loop benches use the OTAs' leaf-cell schematics, and the control logic is its routed kit cells without their wiring. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C). Model figures come from the real-number loop model, whose parameters are taken from block simulations at the same corner, and its noise is a .noise estimate.
+All figures are from the `signoff run` of CI named in the README (a clean clone of 7bb5aff), unless a recorded run outside CI is named. The first and second integrators, the comparator and the bias generator are drawn, and every row whose bench holds one of them is simulated on its extraction: integ1, integ2 and bias from Magic's netlists with parallel fingers merged, cmp finger by finger. The clock generator is simulated as its schematic, the OTA loop benches use the OTAs' leaf-cell schematics, and the control logic is its routed kit cells without their wiring. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C). Model figures come from the real-number loop model, whose parameters are taken from block simulations at the same corner, and its noise is a .noise estimate.
 
 ## Pins
 
@@ -43,8 +43,8 @@ All figures are from the `signoff run` of CI named in the README (a clean clone 
 
 | parameter | worst over corners | limit | source |
 |---|---|---|---|
-| SNDR, -6 dBFS at 1 kHz, 20 kHz band | 79.39 dB (ff_hot) | 78 dB min | model, noise from .noise estimates |
-| SNDR, stretch | 79.39 dB (ff_hot), not met | 82 dB min | model |
+| SNDR, -6 dBFS at 1 kHz, 20 kHz band | 79.64 dB (ff_hot) | 78 dB min | model, noise from .noise estimates |
+| SNDR, stretch | 79.64 dB (ff_hot), not met | 82 dB min | model |
 | first-integrator rms over 256 cycles, model with its noise off against transistors | 2.62% (ss_hot) | 5% max | model and the extracted blocks |
 | bitstream mean at a DC input of 0.25 FS | 0.2422 (ss_cold) to 0.2500 | 0.22 to 0.28 | extracted integ1, integ2, bias, cmp |
 | OTA1 DC gain, lowest over +-0.85 V of output, trimmed | 58.6 dB (ff_hot) | 54 dB min | extracted integ1 and bias |
@@ -65,12 +65,12 @@ The SNDR at each corner, with the parameters that the model took from its block 
 
 | corner | SNDR | code | phase 1 (kT/C) | phase 2 across Cs1 | OTA1 flicker | total | OTA1 slew, differential | OTA1 tau |
 |---|---|---|---|---|---|---|---|---|
-| tt | 80.61 dB | 8 | 6.6 uV | 10.7 uV | 5.5 uV | 13.8 uV | 24.7 V/us | 4.5 ns |
-| ss_cold | 81.17 dB | 11 | 5.7 uV | 9.1 uV | 5.4 uV | 12.1 uV | 22.1 V/us | 4.5 ns |
-| ss_hot | 80.15 dB | 12 | 6.8 uV | 10.9 uV | 5.5 uV | 14.0 uV | 22.7 V/us | 6.4 ns |
-| ff_hot | 79.39 dB | 5 | 7.7 uV | 12.7 uV | 5.7 uV | 15.9 uV | 27.2 V/us | 4.1 ns |
+| tt | 80.15 dB | 8 | 6.6 uV | 10.7 uV | 5.5 uV | 13.8 uV | 24.7 V/us | 4.5 ns |
+| ss_cold | 81.32 dB | 11 | 5.7 uV | 9.1 uV | 5.4 uV | 12.1 uV | 22.1 V/us | 4.5 ns |
+| ss_hot | 80.65 dB | 12 | 6.8 uV | 10.9 uV | 5.5 uV | 14.0 uV | 22.7 V/us | 6.4 ns |
+| ff_hot | 79.64 dB | 5 | 7.7 uV | 12.7 uV | 5.7 uV | 15.9 uV | 27.2 V/us | 4.1 ns |
 
-Each sample holds 2kT/Cs1 from phase 1, the variance across Cs1 that phase 2 leaves when its switch opens (20 Hz to 10 GHz, without the OTA's flicker), and OTA1's in-band flicker raised to a sample. Cs1 is read from the extracted netlist (1.31 pF at ff_hot, where the capacitors are low). The second integrator adds 0.9 to 1.2 uV in band. OTA1's thermal noise is the largest part (8.4 to 11.7 uV), and within it the folding sinks. The stretch row is 2.6 dB away at ff_hot. Chopping OTA1 would remove its flicker only, about 1 dB, so it cannot reach the stretch row by itself.
+Each sample holds 2kT/Cs1 from phase 1, the variance across Cs1 that phase 2 leaves when its switch opens (20 Hz to 10 GHz, without the OTA's flicker), and OTA1's in-band flicker raised to a sample. Cs1 is read from the extracted netlist (1.31 pF at ff_hot, where the capacitors are low). The second integrator adds 0.9 to 1.2 uV in band. OTA1's thermal noise is the largest part (8.4 to 11.7 uV), and within it the folding sinks. The stretch row is 2.4 dB away at ff_hot. Chopping OTA1 would remove its flicker only, about 1 dB, so it cannot reach the stretch row by itself.
 
 Recorded outside CI with `make sweep` (the model on the extracted integ1, before integ2, cmp and bias were drawn, and not repeated since), the SNDR peaks at 83.5 dB at -1 dBFS (ss_hot) and 83.1 dB at -1 dBFS (ff_hot), and the dynamic range is 87.1 dB at ss_hot and 86.2 dB at ff_hot. The overload runs of `make overload` are of the first circuit and were not repeated on this one.
 
@@ -125,7 +125,7 @@ integ1's summing nodes carry 88.6 fF (sump) and 89.5 fF (sumn) of extracted capa
 
 The tester holds CLK and RST_N low, sweeps the code from 0 to 15, one microsecond a code, reads the first OTA's tail current on the VDDT pin, and keeps the code whose current is closest to 60 uA, the lower of two equally close codes (`make trim`, on the top with its drawn blocks extracted). With the code chosen at each corner the tail lies within 0.43% of target (ss_hot), and every step of the sweep lies between 0.86 and 1.14 of the average step. A missing or garbled sweep stops the procedure with an error and no code.
 
-A part is trimmed once, at room temperature. `make trim-drift` (outside CI, run after the CI run of 62a37a2) trims at tt and reads the tail at every corner with that code:
+A part is trimmed once, at room temperature. `make trim-drift` (outside CI, run at 62a37a2, whose top is the same as 7bb5aff's) trims at tt and reads the tail at every corner with that code:
 
 | corner | own code | tail with code 8 | error with code 8 |
 |---|---|---|---|

@@ -39,4 +39,4 @@ The model counts Cs and Ci as the capacitor units of each integrator's subcircui
 
 ## Where it stands
 
-`signoff sim` of convert at tt on the merged netlists took 786 s of CPU beside the power run at the same corner for its first five minutes (700.9 s of it the transistor run), and 1021 s beside two to four of the timing runs above (908.6 s). In the clean-clone CI run of 62a37a2 it took 1,097 to 1,173 s a corner (the transistor run 962 to 1,030 s), and the whole CI run 25 min 10 s. convert is still over its 12 minutes a corner and stands in signoff/pending with that figure. The control logic's gates are about 80% of the transistor run by batch 3 above, so what is left to try is in the logic: fewer clock-tree and hold cells from the flow, or a model of the gates that ngspice evaluates faster.
+`signoff sim` of convert at tt on the merged netlists took 786 s of CPU beside the power run at the same corner for its first five minutes (700.9 s of it the transistor run), and 1021 s beside two to four of the timing runs above (908.6 s). In the clean-clone CI run of 62a37a2 it took 1,097 to 1,173 s a corner (the transistor run 962 to 1,030 s), and the whole CI run 25 min 10 s; in that of 7bb5aff, 1,042 to 1,081 s (880 to 916 s), and 23 min 25 s. convert is still over its 12 minutes a corner and stands in signoff/pending with that figure. The control logic's gates are about 80% of the transistor run by batch 3 above, so what is left to try is in the logic: fewer clock-tree and hold cells from the flow, or a model of the gates that ngspice evaluates faster.
