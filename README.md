@@ -147,7 +147,7 @@ Each bench prints its CPU time (`cpu_s`: ngspice's own for the analog benches, w
 | cmp: cmp | 120 | 3.9 to 6.2 s |
 | bias: bias_start | 8 | 3.7 to 10.1 s |
 
-The spec check of sucdelta took 1289 s on 8 cores and its two planted faults 16 s. The leaf configurations took 101 s (bias), 257 s (integ2), 496 s (integ1) and 614 s (cmp) for their rows, with two cores each, beside sucdelta. The whole `.ci/run` took 23 min 25 s, within the 30 minutes that it aims at. An earlier clean-clone run of 62a37a2, with OTA2's bias diode in the OTA1 block benches still at 5/2, took 25 min 10 s and convert 1,097 to 1,173 s.
+The spec check of sucdelta took 1289 s on 8 cores and its two planted faults 16 s. The leaf configurations took 101 s (bias), 257 s (integ2), 496 s (integ1) and 614 s (cmp) for their rows, with two cores each, beside sucdelta. The whole `.ci/run` took 23 min 25 s, within the 30 minutes that it aims at. An earlier clean-clone run of 62a37a2, with OTA2's bias diode in the OTA1 block benches still at 5/2, took 25 min 10 s and convert 1,097 to 1,173 s. A later clean-clone run of c1e9475, whose changes since 7bb5aff are to the docs and to the finger merge's scoping by subcircuit (the merged netlists came out unchanged), printed the same figure for every row and caught the same faults; it took 19 min 27 s, with convert at 851 to 909 s, still over its aim.
 
 convert took 1,042 to 1,081 s of CPU a corner, over the 12 minutes that it aims at, and it stands in `signoff/pending` with that figure. Its transistor run is 880 to 916 s of that. Before the three new blocks were merged, with Magic's extraction as it came, convert at ff_hot did not finish within signoff's 30 minutes in CI. Merging the parallel fingers (705 instances in the four blocks become 239) cut a 24 us run of the deck from 387 s to 233 s of CPU, steps of up to 20 ns cut its time points by 14%, and the control logic's 526 transistors are now about 80% of what remains: the same deck took 330 s with the routed gates and 67 s with four inverters in their place, for timing only (doc/notes/extracted-convert-cpu.md). The RTL through d_cosim was timed before and cost nearly as much as the gates, because the bridges' events break the time step as the gates' edges do (doc/notes/control-logic-cost.md).
 
