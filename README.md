@@ -61,7 +61,7 @@ The source column names the drawn blocks that the row's bench held as their extr
 | OTA2 differential phase margin (ota2_pm) | 60 deg min | 80.5 deg | ff_hot | bias (OTA2 as leaf cells) |
 | OTA2 common-mode phase margin (ota2_cm_pm) | 45 deg min | 84.4 deg | ss_cold | bias (OTA2 as leaf cells) |
 | bias loop phase margin (bias_pm) | 45 deg min | 54.9 deg | ss_cold | bias |
-| bias start-up, ramps of 1 us and 100 us (bias_startup) | 10 us max | 5.46 us | ss_cold ramp=100u | bias |
+| bias start-up, the bias generator's OTA1 bias current with the OTAs as leaf cells, code 8, ramps of 1 us and 100 us (bias_startup) | 10 us max | 5.46 us | ss_cold ramp=100u | bias |
 | comparator hysteresis, 30 mismatch samples (cmp_hysteresis) | 10 mV max | 0.08 mV | ss_cold | cmp, mismatch |
 | comparator offset sigma, 30 mismatch samples (cmp_offset_sigma) | 10 mV max | 4.33 mV | ss_hot | cmp, mismatch |
 | trimmed tail current error, code chosen at each corner (trim_tail) | 8% max | 0.43% | ss_hot | integ1, integ2, bias, cmp |
@@ -83,7 +83,7 @@ Each drawn block also has a configuration of its own, which runs DRC in Magic's 
 | integ1 | OTA1 DC gain on the drawn core alone (ota1_gain) | 54 dB min | 59.3 dB | ff_hot | 59,290 um2 | 3,444 fF |
 | integ2 | OTA2 phase margin, closed-loop step fitted as two poles (ota2_pm) | 60 deg min | 81.4 deg | ss_cold | 28,483 um2 | 1,161 fF |
 | cmp | hysteresis, 30 mismatch samples (cmp_hysteresis) | 10 mV max | 0 mV | tt, sample 6 (from -0.56 to 0 mV) | 1,539 um2 | 116 fF |
-| bias | start-up, ramps of 1 us and 100 us (bias_startup) | 10 us max | 5.56 us | ff_hot ramp=100u | 53,309 um2 | 2,180 fF |
+| bias | start-up, OTA1's bias current with the OTAs' gates as kit devices, code 8, ramps of 1 us and 100 us (bias_startup) | 10 us max | 5.56 us | ff_hot ramp=100u | 53,309 um2 | 2,180 fF |
 
 Area and wiring are signoff's figures CELL.area_um2 and CELL.wiring_fF from each configuration's report. The block benches set their bias, phases and loads from bench sources and kit devices: integ1 and integ2 from the bias and clock values typed into benches/integ1_bias.txt at each corner's trimmed code (`tests/integ1_bias.test` reruns the bias cell and fails when a typed value is more than 2% off), cmp from its own bench's sources, and bias into kit devices of the gate sizes that hang on each of its lines in the OTAs (`tests/bias_loads.test`).
 

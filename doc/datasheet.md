@@ -23,7 +23,7 @@ All figures are from the `signoff run` of CI named in the README (a clean clone 
 | event | timing |
 |---|---|
 | comparator decision | on the rising edge of CLK, from the second integrator's output held at the end of phase 2 |
-| DOUT | registered on the falling edge of CLK, 1.3 ns (ff_hot) to 2.2 ns (ss_cold) after the fall at the pin, into 100 fF (`convert`). It holds the decision of the rising edge half a cycle earlier until the next falling edge |
+| DOUT | registered on the falling edge of CLK. A falling DOUT follows the fall at the pin by 1.3 ns (ff_hot) to 2.2 ns (ss_cold), into 100 fF (`convert`, which times one edge a run). A rising DOUT is slower, and at ss_cold it comes later than 2.2 ns. DOUT holds the decision of the rising edge half a cycle earlier until the next falling edge |
 | reading DOUT | late in the cycle, for example at 0.9 of the period after the rising edge, clear of both edges |
 | reset | RST_N low resets at once. After RST_N rises, the integrators leave reset just after the second rising edge of CLK, and the first valid bit is registered at the falling edge that follows |
 | start-up | RST_N must stay low for 10 us after the supply reaches 90% and for 16 clock cycles, so that the bias and the common-mode feedback settle |
@@ -53,13 +53,15 @@ All figures are from the `signoff run` of CI named in the README (a clean clone 
 | OTA2 phase margin, differential and common mode | 80.5 and 84.4 deg | 60 and 45 deg min | OTA2 leaf cells, extracted bias |
 | OTA2 phase margin on the drawn integ2 alone, closed-loop step | 81.4 deg (ss_cold) | 60 deg min | extracted integ2 |
 | bias loop phase margin | 54.9 deg (ss_cold) | 45 deg min | extracted bias |
-| bias start-up | 5.46 us (ss_cold, 100 us ramp) | 10 us max | extracted bias |
+| bias start-up, the bias generator's OTA1 bias current with the OTAs as leaf cells, code 8 | 5.46 us (ss_cold, 100 us ramp) | 10 us max | extracted bias |
 | comparator offset sigma, 30 mismatch samples | 4.33 mV (ss_hot) | 10 mV max | extracted cmp |
 | comparator hysteresis, 30 mismatch samples | 0.08 mV (ss_cold) | 10 mV max | extracted cmp |
 | trimmed tail current error | 0.43% (ss_hot) | 8% max | extracted integ1, integ2, bias, cmp |
 | supply power after trim, tt | 368.2 uW | 450 uW max, 300 uW stretch | extracted integ1, integ2, bias, cmp |
 | control logic setup and hold slack, slow and fast, 5% derate | 75.4 and 0.18 ns | 0 ns min | routed gates |
 | control logic router and DRC violations | 0 | 0 | routed gates |
+
+In the whole modulator with CLK and RST_N held low, the first OTA's tail current on VDDT settles later than the bias start-up row at ss_cold after a 1 us supply ramp.
 
 The SNDR at each corner, with the parameters that the model took from its block simulations at the code that the corner's trim picks. The noise is in band and referred to the input, a .noise estimate:
 
