@@ -426,10 +426,10 @@ Found while building
      - serious
      - the model counts m= copies as units
      - ``tests/model.test``; ``model_agreement`` (1.195% at tt in a ``signoff sim`` run)
-   * - The datasheet's DOUT delay (2.2 ns) was timed on one falling edge, and its start-up (5.46 us) is the
-       bias bench's OTA1 current, not the top's tail on VDDT
+   * - DOUT's 2.2 ns, one rising edge a run, read as every edge's; start-up's 5.46 us is the bias bench's
+       OTA1 current, not the top's VDDT tail
      - minor
-     - rows narrowed to what the benches measure
+     - rows narrowed to what the benches measure (``doc/notes/dout-delay-edge.md``)
      - ``convert``; ``bias_startup``
 
 Recorded runs

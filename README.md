@@ -83,7 +83,7 @@ Each drawn block also has a configuration of its own, which runs DRC in Magic's 
 | integ1 | OTA1 DC gain on the drawn core alone (ota1_gain) | 54 dB min | 59.3 dB | ff_hot | 59,290 um2 | 3,444 fF |
 | integ2 | OTA2 phase margin, closed-loop step fitted as two poles (ota2_pm) | 60 deg min | 81.4 deg | ss_cold | 28,483 um2 | 1,161 fF |
 | cmp | hysteresis, 30 mismatch samples (cmp_hysteresis) | 10 mV max | 0 mV | tt, sample 6 (from -0.56 to 0 mV) | 1,539 um2 | 116 fF |
-| bias | start-up, OTA1's bias current with the OTAs' gates as kit devices, code 8, ramps of 1 us and 100 us (bias_startup) | 10 us max | 5.56 us | ff_hot ramp=100u | 53,309 um2 | 2,180 fF |
+| bias | start-up, OTA1's bias current with the OTAs and reset switches as kit devices, code 8, ramps of 1 us and 100 us (bias_startup) | 10 us max | 5.56 us | ff_hot ramp=100u | 53,309 um2 | 2,180 fF |
 
 Area and wiring are signoff's figures CELL.area_um2 and CELL.wiring_fF from each configuration's report. The block benches set their bias, phases and loads from bench sources and kit devices: integ1 and integ2 from the bias and clock values typed into benches/integ1_bias.txt at each corner's trimmed code (`tests/integ1_bias.test` reruns the bias cell and fails when a typed value is more than 2% off), cmp from its own bench's sources, and bias into kit devices of the gate sizes that hang on each of its lines in the OTAs (`tests/bias_loads.test`).
 

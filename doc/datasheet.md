@@ -23,7 +23,7 @@ All figures are from the `signoff run` of CI named in the README (a clean clone 
 | event | timing |
 |---|---|
 | comparator decision | on the rising edge of CLK, from the second integrator's output held at the end of phase 2 |
-| DOUT | registered on the falling edge of CLK. A falling DOUT follows the fall at the pin by 1.3 ns (ff_hot) to 2.2 ns (ss_cold), into 100 fF (`convert`, which times one edge a run). A rising DOUT is slower, and at ss_cold it comes later than 2.2 ns. DOUT holds the decision of the rising edge half a cycle earlier until the next falling edge |
+| DOUT | registered on the falling edge of CLK. A rising DOUT follows the fall at the pin by 1.3 ns (ff_hot) to 2.2 ns (ss_cold), into 100 fF (`convert`, which times one edge a run, the first after the release). The falling edge of DOUT is not timed. DOUT holds the decision of the rising edge half a cycle earlier until the next falling edge |
 | reading DOUT | late in the cycle, for example at 0.9 of the period after the rising edge, clear of both edges |
 | reset | RST_N low resets at once. After RST_N rises, the integrators leave reset just after the second rising edge of CLK, and the first valid bit is registered at the falling edge that follows |
 | start-up | RST_N must stay low for 10 us after the supply reaches 90% and for 16 clock cycles, so that the bias and the common-mode feedback settle |
